@@ -1,0 +1,123 @@
+ARNSTAGE booster loop margins
+.include lib/supplies.inc
+.include lib/nextstage.inc
+
+* AMPLIFY-PHASE NETWORK
+* Bottom plates sit on the DAC levels, 25 ohm standing for four DAC switches of 100 ohm.
+.subckt amplify_network sump sumn outp outn vcm vcmi vdd vss
+xcsp1 sump bottomp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp2 sump bottomp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp3 sump bottomp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp4 sump bottomp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+rdacp bottomp vcm 25
+xcsn1 sumn bottomn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn2 sumn bottomn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn3 sumn bottomn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn4 sumn bottomn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+rdacn bottomn vcm 25
+xcfp sump outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfn sumn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* switch junctions and wiring on the summing nodes, an estimate
+cinp sump vss 100f
+cinn sumn vss 100f
+
+* next stage sampling (ph1 low, ph2 high), CMFB sense capacitor, output wiring
+xnext outp outn vss vdd vcm vdd vss nextstage
+xcmfbp outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcmfbn outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cwirep outp vss 100f
+cwiren outn vss 100f
+
+* BENCH EQUIPMENT: DC PATH
+* Only the differential output feeds back through 1 Gohm, so the summing nodes sit at vcmi.
+edcp dcp vcmi outp outn 1
+edcn dcn vcmi outp outn -1
+rdcp dcp sump 1g
+rdcn dcn sumn 1g
+.ends amplify_network
+
+* BIAS
+xbias ibias vbn vbp vbnc vbpc vsetn vsetp vbcm vcmi vdd vss bias
+
+* OTA FROM ITS PARTS
+* The OTA is assembled from its parts as in its own cell, so that a booster loop can be opened
+* at its cascode gate. Its outp-side boosters are probed, one loop at a time.
+xcore sumn sump outp outn cmc vss foldp foldn sinkp sinkn pcascp pcascn ncascp ncascn vbn vbp vdd vss ota_core
+xnboostp sinkp vsetn nboostout vbn vbp vbnc vbpc vdd vss ota_nboost
+xnboostn sinkn vsetn ncascn vbn vbp vbnc vbpc vdd vss ota_nboost
+xpboostp foldp vsetp pboostout vbn vbp vbnc vbpc vdd vss ota_pboost
+xpboostn foldn vsetp pcascn vbn vbp vbnc vbpc vdd vss ota_pboost
+xnetwork sump sumn outp outn vcm vcmi vdd vss amplify_network
+bcm cmc 0 v = v(vbcm) + 10*((v(outp) + v(outn))/2 - v(vcm)) $ bench CM servo
+
+* BENCH EQUIPMENT: BOOSTER PROBES
+vprobenb ncascp nboostout dc 0 ac 0
+iprobenb 0 nboostout dc 0 ac 0
+vprobepb pcascp pboostout dc 0 ac 0
+iprobepb 0 pboostout dc 0 ac 0
+
+* ASSEMBLY CHECK
+* The OTA cell itself in the same network must reach the same cascode gate voltages.
+xota csumn csump coutp coutn ccmc vss vbn vbp vbnc vbpc vsetn vsetp vdd vss ota
+xnetworkc csump csumn coutp coutn vcm vcmi vdd vss amplify_network
+bcmc ccmc 0 v = v(vbcm) + 10*((v(coutp) + v(coutn))/2 - v(vcm)) $ bench CM servo
+
+.control
+set num_threads=1
+op
+let offset = abs(v(pcascp) - v(xota.pcascp)) + abs(v(ncascp) - v(xota.ncascp))
+let assembly = 1000*offset
+echo "assembly_mv = $&assembly"
+
+* Middlebrook double injection gives T = (Tv*Ti - 1)/(Tv + Ti + 2) from a voltage run and a current run
+* NMOS-cascode booster on the outp side, plots ac1 and ac2
+alter @vprobenb[acmag] = 1
+ac dec 40 1k 20g
+let tv = -v(nboostout)/v(ncascp)
+alter @vprobenb[acmag] = 0
+alter @iprobenb[acmag] = 1
+ac dec 40 1k 20g
+alter @iprobenb[acmag] = 0
+let load = -i(vprobenb)
+let ti = (1 - load)/load
+let tv = ac1.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t)*180/pi
+meas ac nbooster_unity_hz when tdb=0 fall=1
+meas ac nbooster_phase find tph when tdb=0 fall=1
+
+* PMOS-cascode booster on the outp side, plots ac3 and ac4
+alter @vprobepb[acmag] = 1
+ac dec 40 1k 20g
+let tv = -v(pboostout)/v(pcascp)
+alter @vprobepb[acmag] = 0
+alter @iprobepb[acmag] = 1
+ac dec 40 1k 20g
+alter @iprobepb[acmag] = 0
+let load = -i(vprobepb)
+let ti = (1 - load)/load
+let tv = ac3.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t)*180/pi
+meas ac pbooster_unity_hz when tdb=0 fall=1
+meas ac pbooster_phase find tph when tdb=0 fall=1
+
+* FIGURES
+let npm = 180 + ac2.nbooster_phase
+let ppm = 180 + pbooster_phase
+let pm = npm
+if ppm < pm
+  let pm = ppm
+end
+let nugf = ac2.nbooster_unity_hz/1e6
+let pugf = pbooster_unity_hz/1e6
+echo "pm_deg = $&pm"
+echo "nbooster_pm_deg = $&npm"
+echo "pbooster_pm_deg = $&ppm"
+echo "nbooster_ugf_mhz = $&nugf"
+echo "pbooster_ugf_mhz = $&pugf"
+.endc
+.end

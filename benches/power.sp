@@ -1,0 +1,40 @@
+ARNSTAGE power over 20 clocked cycles
+.include lib/supplies.inc
+.include lib/clocks.inc
+.include lib/encoder.inc
+.include lib/nextstage.inc
+.include ../spice/arnstage.spice
+
+* INPUT
+* A full-scale ramp, so that every code and DAC level is used
+vinp_src vinp_s 0 pwl(0 0.41 122n 0.41 1072n 1.19)
+vinn_src vinn_s 0 pwl(0 1.19 122n 1.19 1072n 0.41)
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* STAGE AND NEXT STAGE
+xstage vinp vinn voutp voutn vrefp vrefn vcm ibias ph1 ph1e ph2 up1 up2 up3 dn1 dn2 dn3
++ t1 t2 t3 t4 t5 t6 vdd vss arnstage
+xnext voutp voutn ph1 ph2 vcm vdd vss nextstage
+
+* OPERATING POINT
+* The CMFB's cmc net has no DC path. This resistor puts it on vbcm for the operating point, and its
+* 1 ms time constant leaves the run alone.
+rcmcdc xstage.cmc xstage.vbcm 1G
+
+.control
+set num_threads=1
+save vdd vrefp_s vrefn_s vcm_s vsupply#branch vrefp_src#branch vrefn_src#branch vcm_src#branch
+tran 50p 1.1u 0 50p
+
+* Average over 20 cycles after two warm-up cycles; the supply current includes the bias current.
+let supply = -v(vdd) * vsupply#branch
+let references = -v(vrefp_s) * vrefp_src#branch - v(vrefn_s) * vrefn_src#branch - v(vcm_s) * vcm_src#branch
+meas tran supply_w avg supply from=100n to=1.1u
+meas tran references_w avg references from=100n to=1.1u
+let total_mw = 1e3 * (supply_w + references_w)
+let supply_mw = 1e3 * supply_w
+echo "total_mw = $&total_mw"
+echo "supply_mw = $&supply_mw"
+.endc
+.end

@@ -1,0 +1,38 @@
+ARNSTAGE ramp over 100 cycles, encoder in d_cosim
+.include lib/supplies.inc
+.include lib/clocks.inc
+.include lib/encoder.inc
+.include lib/nextstage.inc
+.include ../spice/arnstage.spice
+
+* INPUT
+* -0.78 to +0.78 V differential over the 100 recorded cycles
+.param incm=0.8
+vinp_src vinp_s 0 pwl(0 {incm-0.39} 122n {incm-0.39} 5072n {incm+0.39})
+vinn_src vinn_s 0 pwl(0 {incm+0.39} 122n {incm+0.39} 5072n {incm-0.39})
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* STAGE AND NEXT STAGE
+xstage vinp vinn voutp voutn vrefp vrefn vcm ibias ph1 ph1e ph2 up1 up2 up3 dn1 dn2 dn3
++ t1 t2 t3 t4 t5 t6 vdd vss arnstage
+xnext voutp voutn ph1 ph2 vcm vdd vss nextstage
+
+* OPERATING POINT
+* The CMFB's cmc net has no DC path. This resistor puts it on vbcm for the operating point, and its
+* 1 ms time constant leaves the run alone.
+rcmcdc xstage.cmc xstage.vbcm 1G
+
+.control
+set num_threads=1
+save ph1e ph2 vinp vinn voutp voutn code2 code1 code0 up1 up2 up3 dn1 dn2 dn3
+
+* Two warm-up cycles are left out of the record.
+tran 100p 5.1u 100n
+
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat v(ph1e) v(ph2) v(vinp,vinn) v(voutp,voutn) v(code2) v(code1) v(code0)
++ v(up1) v(up2) v(up3) v(dn1) v(dn2) v(dn3)
+.endc
+.end

@@ -1,0 +1,37 @@
+ARNSTAGE fast full-scale input, encoder in d_cosim
+.include lib/supplies.inc
+.include lib/clocks.inc
+.include lib/encoder.inc
+.include lib/nextstage.inc
+.include ../spice/arnstage.spice
+
+* INPUT
+* Full scale at 9.5 MHz (19/40 of the clock), up to 46 mV/ns, so 20 cycles visit 20 phases
+vinp_src vinp_s 0 sin(0.8 0.39 9.5meg 0 0 0)
+vinn_src vinn_s 0 sin(0.8 -0.39 9.5meg 0 0 0)
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* STAGE AND NEXT STAGE
+xstage vinp vinn voutp voutn vrefp vrefn vcm ibias ph1 ph1e ph2 up1 up2 up3 dn1 dn2 dn3
++ t1 t2 t3 t4 t5 t6 vdd vss arnstage
+xnext voutp voutn ph1 ph2 vcm vdd vss nextstage
+
+* OPERATING POINT
+* The CMFB's cmc net has no DC path. This resistor puts it on vbcm for the operating point, and its
+* 1 ms time constant leaves the run alone.
+rcmcdc xstage.cmc xstage.vbcm 1G
+
+.control
+set num_threads=1
+save ph1e ph2 vinp vinn voutp voutn code2 code1 code0 up1 up2 up3 dn1 dn2 dn3
+
+* Two warm-up cycles are left out of the record.
+tran 100p 1.1u 100n
+
+set wr_singlescale
+set wr_vecnames
+wrdata sine.dat v(ph1e) v(ph2) v(vinp,vinn) v(voutp,voutn) v(code2) v(code1) v(code0)
++ v(up1) v(up2) v(up3) v(dn1) v(dn2) v(dn3)
+.endc
+.end

@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each failure met while the stage was designed, with its cause and the fix. The newest is last.
+
+OTA and bias
+------------
+
+- **Singular matrix at vbnc.** The bias used the ibias pin itself as the vbnc net and left the vbnc port
+  floating. A res_high_po now joins the two. It carries no DC current and filters the pin.
+- **Source and sink currents 7.5 % off their design values.** The 180 um devices and the 6 um reference
+  unit sat at different narrow-width points of the model. Wide devices now use ``nf`` so that each finger
+  equals the reference unit.
+- **PMOS booster phase margin of 32 to 40 degrees.** Long lvt fold cascodes (L = 1 um) and a slow mirror
+  put their poles near the booster crossover, where the OTA's second pole also sits. The fold cascodes,
+  input pair and mirror were shortened and the branch set to 25 uA.
+- **Gain fell to 89 dB once the boosters were made faster.** The PMOS source had 0.28 V across it at
+  0.21 V of saturation voltage and set the output resistance. It was lengthened to 0.75 um and widened,
+  and the booster tail went back to 30 uA.
+- **gain_0p8_db of 57.7 dB at ss_hot.** A 0.3 V bias resistor drop grew to 0.37 V with the high
+  resistance corner and heat, and left the PMOS cascode in triode at 1.2 V out. The drop was cut to
+  0.22 V and both PMOS devices widened. ss_hot then gave 78.2 dB.
+- **Wrong p2 from the boosted OTA.** The booster resonance sits inside the short-circuit
+  transconductance. p2 is now taken from the core with its cascode gates held.
+- **Sub-cells not found.** A deck that instantiates only ``ota_core`` does not pull in ``ota.spice``,
+  because signoff includes a cell's file for its own name. Every deck that probes the sub-cells also
+  instantiates ``ota``.
+
+Switched-capacitor network, CMFB and drivers
+--------------------------------------------
+
+- **Duplicate instance name.** Two instances in the drivers were both named ``xph2c`` and ngspice stopped
+  with "device already exists". They were renamed.
+- **cmc floating at the operating point.** The SC CMFB gives cmc no DC path, and the operating point left
+  it near vdd/2. The whole-stage benches put a 1 Gohm resistor from cmc to vbcm (1 ms time constant), so
+  the run starts from the refreshed level and is not disturbed.
+- **Output short released after the DAC.** Both paths were five gates deep, so the short opened about
+  25 ps after the DAC switches closed. The release is now gated by ph2 through a NAND directly, which
+  gives a 60 ps lead at tt.
+- **Switch overdrive at ss_cold.** A 10 um lvt CMOS switch is about 2.1 kohm near 0.9 V, and a regular
+  PMOS is off. Reaching 100 ohm on every single switch would take over 200 um a unit, so the switches
+  are sized for Ron times C of at most 0.1 ns a unit (four 350 ohm input switches act as 87 ohm on the
+  1 pF of Cs).
+- **DAC select changed inside ph2.** A scratch check moved up and dn in the middle of the amplify phase
+  and gave wrong residues. Every bench changes the selects outside ph2 only.
+
+Comparator and ladder
+---------------------
+
+- **Kickback turned into offset.** With the input switches closed during the decision, the latch kick
+  (about 50 mV common mode) returned faster on the 0.55 V tap side than on the 1.05 V side, about 30 mV
+  of differential error. The input switches now open on clkc rising, before the latch fires, and each
+  bottom plate has 100 fF of ballast.
+- **Charge injection that follows the input.** The opening input switches put a level-dependent step of
+  about 3 mV on the top plates. Minimum switches and the ballast leave -2.7 mV at the +500 mV threshold.
+- **Slow decision at ss_cold.** A regular-Vt input pair at 0.8 V common mode took 2.0 to 2.2 ns at
+  1 mV. An lvt pair, 0.2 um latch devices, a sized clock path and a NAND SR latch bring it to 1.06 ns.
+- **Hysteresis from the SR latch.** With the StrongARM outputs at the top of the NAND stacks the load
+  depended on the stored state, and the trip point moved over 5 mV toward the last decision. Those
+  devices now sit at the bottom of the stacks.
+- **Incomplete top-plate reset at ss_cold.** 0.42 um lvt reset switches left 0.3 mV of the last kick,
+  about 0.4 mV of memory between cycles. They were widened to 1.5 um (NMOS) and 1.0 um (PMOS), which
+  leaves 0.02 mV.
+- **Floating bias pin in the comparator bench.** The shared 20 uA source drove an unconnected node.
+  The bench returns it through a bench-only 10 kohm resistor.
+
