@@ -68,10 +68,14 @@ def ideal_code(vin):
     return np.sum(np.asarray(vin)[:, None] > THRESHOLDS[None, :], axis=1)
 
 
-def residue_errors(vin, code, vout, vref=VREF):
-    """Error against 4 vin - (code - 3) vref, with the code the stage itself chose."""
+def residue(vin, code, vout, vref=VREF):
+    """Signed error against 4 vin - (code - 3) vref, with the code the stage itself chose."""
     vin, code, vout = np.asarray(vin), np.asarray(code), np.asarray(vout)
-    return np.abs(vout - (4.0 * vin - (code - 3) * vref))
+    return vout - (4.0 * vin - (code - 3) * vref)
+
+
+def residue_errors(vin, code, vout, vref=VREF):
+    return np.abs(residue(vin, code, vout, vref))
 
 
 def worst(values):

@@ -11,16 +11,31 @@ SELECT = ["v(up1)", "v(up2)", "v(up3)", "v(dn1)", "v(dn2)", "v(dn3)"]
 VECTORS = [PH1E, PH2, VIN, VOUT] + CODE + SELECT
 
 
-def transfer(columns):
-    """Per cycle: input at the summing-node release, registered code and residue when ph2 falls."""
+def transfer(columns, lag=0.0):
+    """Per cycle: input LAG before the summing-node release, registered code and residue when ph2 falls."""
     time = columns["time"]
     pairs = measure.cycles(time, columns[PH1E], columns[PH2])
-    vin = measure.sample(time, columns[VIN], pairs[:, 0])
+    vin = measure.sample(time, columns[VIN], pairs[:, 0] - lag)
     vout = measure.sample(time, columns[VOUT], pairs[:, 1])
     high = np.max(columns[PH2])
     bits = [measure.sample(time, columns[name], pairs[:, 1]) > 0.5 * high for name in CODE]
     code = 4 * bits[0] + 2 * bits[1] + 1 * bits[2]
     return vin, code.astype(int), vout
+
+
+def fitted_lag(columns):
+    """Lag of the sampled input behind the input pins, by least squares on the residue error.
+
+    The source resistance and the switches low-pass the input, so a fast input is sampled as it was
+    a little earlier. The residue then errs by -4 lag slope, which this removes.
+    """
+    time = columns["time"]
+    instants = measure.cycles(time, columns[PH1E], columns[PH2])[:, 0]
+    slope = measure.sample(time, np.gradient(columns[VIN], time), instants)
+    if np.dot(slope, slope) == 0.0:
+        raise measure.MeasureError("the input does not move, so no lag can be fitted")
+    errors = measure.residue(*transfer(columns))
+    return -np.dot(errors, slope) / (4.0 * np.dot(slope, slope))
 
 
 def select_margin(columns):
@@ -44,11 +59,13 @@ def select_margin(columns):
     return min(margins)
 
 
-def figures(columns):
-    vin, code, vout = transfer(columns)
+def figures(columns, fit_lag=False):
+    lag = fitted_lag(columns) if fit_lag else 0.0
+    vin, code, vout = transfer(columns, lag)
     errors = measure.residue_errors(vin, code, vout)
     misses = np.abs(code - measure.ideal_code(vin)) > 1
-    return {
+    lagged = {"lag_ns": 1e9 * lag} if fit_lag else {}
+    return lagged | {
         "residue_error_mv": 1e3 * measure.worst(errors),
         "residue_peak_mv": 1e3 * measure.worst(vout),
         "code_misses": int(np.count_nonzero(misses)),
@@ -58,4 +75,7 @@ def figures(columns):
 
 
 if __name__ == "__main__":
-    sys.exit(run(sys.argv[1] if len(sys.argv) > 1 else "ramp.dat", VECTORS, figures))
+    arguments = sys.argv[1:]
+    fit_lag = "--fit-lag" in arguments
+    records = [argument for argument in arguments if argument != "--fit-lag"]
+    sys.exit(run(records[0] if records else "ramp.dat", VECTORS, lambda columns: figures(columns, fit_lag)))

@@ -79,13 +79,15 @@ end
 let final_cm_mv = cm_error[(cycles - 1)*50 + 45]*1e3
 
 * Tail current over the settled part of the last amplify phase, against the 0.6 mA design value
-meas tran tail_ua avg i(vtail) from=3.98u to=3.995u
-let bias_error_pct = abs(tail_ua/0.6e-3 - 1)*100
+meas tran tail_a avg i(vtail) from=3.98u to=3.995u
+let bias_error_pct = abs(tail_a/0.6e-3 - 1)*100
+let tail_ua = tail_a*1e6
 
 echo "time_us = $&time_us"
 echo "bias_error_pct = $&bias_error_pct"
 let settled_us = settled_at*1e6
 echo "settled_us = $&settled_us"
 echo "cm_error_mv = $&final_cm_mv"
+echo "tail_ua = $&tail_ua"
 .endc
 .end

@@ -131,3 +131,45 @@ def test_ramp_uses_the_registered_code(tmp_path):
     assert figures["code_misses"] == 0
     assert figures["select_margin_ns"] == pytest.approx(1.3, abs=0.01)
     assert figures["residue_peak_mv"] <= 800.0 + 1e-6
+
+
+def sine_record(folder, lag, name="sine.dat"):
+    """A stage that samples its input LAG before the ph1e edge, with its own ideal code."""
+    period, count = 50e-9, 20
+    time = np.arange(0.0, count * period, 20e-12)
+    frequency = 19.0 / 40.0 / period
+    vin = 0.78 * np.sin(2 * np.pi * frequency * time)
+    cycle = np.floor(time / period)
+    sampled = 0.78 * np.sin(2 * np.pi * frequency * (cycle * period + 22e-9 - lag))
+    code = np.sum(sampled[:, None] > np.array([-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]), axis=1)
+    columns = {
+        "time": time,
+        "v(ph1e)": pulse(time, 0.0, 22e-9, period),
+        "v(ph2)": pulse(time, 25.5e-9, 45.5e-9, period),
+        "v(vinp,vinn)": vin,
+        "v(voutp,voutn)": 4.0 * sampled - (code - 3) * 0.8,
+    }
+    for bit, vector in zip((4, 2, 1), ("v(code2)", "v(code1)", "v(code0)")):
+        columns[vector] = 1.8 * ((code & bit) > 0)
+    for vector in ("v(up1)", "v(up2)", "v(up3)", "v(dn1)", "v(dn2)", "v(dn3)"):
+        columns[vector] = pulse(time, 24.2e-9, 49e-9, period)
+    write_record(folder / name, columns)
+
+
+@pytest.mark.parametrize("lag", [0.2e-9, -0.2e-9])
+def test_fast_input_lag_is_fitted(tmp_path, lag):
+    sine_record(tmp_path, lag)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "arnstage.ramp", "sine.dat", "--fit-lag"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["lag_ns"]) == pytest.approx(1e9 * lag, abs=0.005)
+    assert float(figures["residue_error_mv"]) < 0.5
+
+
+def test_fast_input_without_fit_shows_the_lag(tmp_path):
+    sine_record(tmp_path, 0.2e-9, name="ramp.dat")
+    code, figures, message = post("ramp", tmp_path)
+    assert code == 0, message
+    assert figures["residue_error_mv"] > 30.0
