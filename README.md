@@ -21,7 +21,7 @@ d_cosim. It runs from 1.8 V (1.62 to 1.98 V) over −40 to 85 °C.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/arnstage.toml BENCH --corner CORNER --samples 0` run once for each bench and corner on 2026-12-25, with the blocks as committed. ss_hot and ss_cold differ only in temperature, so rows held at one temperature read the same at both. The whole `signoff run` made by CI is the judgement; these runs are its preview.
+Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/arnstage.toml BENCH --corner CORNER --samples 0` run once for each bench and corner on 2026-12-25, with the blocks as committed. ss_hot and ss_cold differ only in temperature, so rows held at one temperature read the same at both. The whole `signoff run` of `.ci/run` on a clean clone the same day gave the same figures, with the verdict SIGNOFF OPEN (17 of 24 rows met, the rest listed in `signoff/pending`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ At tt the ramp with the input common mode at 0.75 and 0.85 V gave 2.10 and 2.21 
 
 ![Residue against the input at tt](doc/ramp_tt.png)
 
-Other figures printed by the same runs: closed-loop −3 dB frequency 123 MHz at tt (97 MHz at ss_hot), OTA second pole 11.5 times the loop unity-gain frequency at tt, OTA gain over ±0.4 V 90.6 dB at tt and 89.7 dB at ss_hot. The mismatch rows (gain error over 20 samples, comparator offset sigma over 30 samples) are judged by `signoff run` only.
+Other figures printed by the same runs: closed-loop −3 dB frequency 123 MHz at tt (97 MHz at ss_hot), OTA second pole 11.5 times the loop unity-gain frequency at tt, OTA gain over ±0.4 V 90.6 dB at tt and 89.7 dB at ss_hot. The comparator offset sigma over 30 fixed-seed samples at tt was 5.26 mV (limit 15), from that CI run.
 
 
 ## Status
