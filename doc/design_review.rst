@@ -116,7 +116,8 @@ Second review
      - Cf stays across the OTA in every phase, and the output short is held by its own latch from ph1
        until ph2 rises, so the OTA is never open loop.
      - ``sine`` (row ``function_fast_input``) at tt, a 9.5 MHz full-scale input (up to 46 mV/ns),
-       judged against the input at its fitted sampling lag (0.21 ns, the source and switch RC). A hand
+       judged against the input at its fitted sampling lag (0.21 ns, the source and switch RC), with the lag
+       itself held to 0.5 ns by the row ``function_fast_input_lag``. A hand
        run of the same input with a 5 mV source at the OTA input shifted every residue by a static
        28.5 mV (5.7 times the offset, the noise gain) and left the same 2.0 mV largest error after the lag,
        with the output within 0.21 mV of its final value over the last 5 ns.

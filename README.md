@@ -44,6 +44,7 @@ Every figure below is from the schematic (no layout is drawn yet), from `signoff
 | Codes more than one step from ideal thresholds | | 0 | 0 | 0 | 0 |
 | DAC-select margin to ph2 (ns) | | 1.23 | 1.23 | 1.23 | 1.23 |
 | Fast-input residue error at the fitted lag (mV), project row | ≤ 3.1 at tt | 2.24 | | | |
+| Fitted sampling lag of the fast input (ns), project row | ≤ 0.5 at tt | 0.207 | | | |
 
 At tt the ramp with the input common mode at 0.75 and 0.85 V gave 2.10 and 2.21 mV, with no code more than one step from ideal (`--at incm=0.75` and `--at incm=0.85`). The 20 fixed-seed mismatch samples of `gain` at tt gave 0.040 to 0.145 % (limit 0.2). The fast-input run fitted a sampling lag of 0.207 ns, the RC of the 50 ohm source and the switches.
 
