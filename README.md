@@ -21,7 +21,7 @@ d_cosim. It runs from 1.8 V (1.62 to 1.98 V) over −40 to 85 °C.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/arnstage.toml BENCH --corner CORNER --samples 0` run once for each bench and corner on 2026-12-25, with the blocks as committed. ss_hot and ss_cold differ only in temperature, so rows held at one temperature read the same at both. The whole `signoff run` of `.ci/run` on a clean clone the same day gave the same figures, with the verdict SIGNOFF OPEN (17 of 24 rows met, the rest listed in `signoff/pending`).
+Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/arnstage.toml BENCH --corner CORNER --samples 0` run once for each bench and corner on 2026-12-25, with the blocks as committed. ss_hot and ss_cold differ only in temperature, so rows held at one temperature read the same at both. The whole `signoff run` of `.ci/run` on a clean clone the same day gave the same figures, with the verdict SIGNOFF OPEN (18 of 25 rows met, the rest listed in `signoff/pending`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
