@@ -1,6 +1,7 @@
 ARNSTAGE booster loop margins
 .include lib/supplies.inc
 .include lib/nextstage.inc
+.include ../spice/ota.spice
 
 * AMPLIFY-PHASE NETWORK
 * Bottom plates sit on the DAC levels, 25 ohm standing for four DAC switches of 100 ohm.

@@ -1,6 +1,7 @@
 cmloop: common-mode loop gain in the amplify phase, broken at the CMFB output
 .include lib/supplies.inc
 .include lib/nextstage.inc
+.include ../spice/ota.spice
 
 * PHASES
 * Held in the amplify phase: ph2 high, ph1 and ph1e low, DAC at mid code.

@@ -2,6 +2,7 @@ gain: stage gain from inputs that share the mid code
 .include lib/supplies.inc
 .include lib/clocks.inc
 .include lib/nextstage.inc
+.include ../spice/ota.spice
 .include ../spice/arnstage.spice
 
 * INPUT

@@ -1,6 +1,7 @@
 ARNSTAGE input-referred noise, .noise estimate
 .include lib/supplies.inc
 .include lib/nextstage.inc
+.include ../spice/ota.spice
 .include ../spice/arnstage.spice
 
 * STATIC PHASES

@@ -1,5 +1,6 @@
 ARNSTAGE OTA DC gain over the differential output range
 .include lib/supplies.inc
+.include ../spice/ota.spice
 
 * BIAS AND OTA
 xbias ibias vbn vbp vbnc vbpc vsetn vsetp vbcm vcmi vdd vss bias

@@ -3,6 +3,7 @@ ARNSTAGE power over 20 clocked cycles
 .include lib/clocks.inc
 .include lib/encoder.inc
 .include lib/nextstage.inc
+.include ../spice/ota.spice
 .include ../spice/arnstage.spice
 
 * INPUT

@@ -3,6 +3,7 @@ ARNSTAGE ramp over 100 cycles, encoder in d_cosim
 .include lib/clocks.inc
 .include lib/encoder.inc
 .include lib/nextstage.inc
+.include ../spice/ota.spice
 .include ../spice/arnstage.spice
 
 * INPUT

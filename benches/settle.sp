@@ -1,6 +1,7 @@
 settle: 0.8 V residue step from the ph1 reset, long amplify phase
 .include lib/supplies.inc
 .include lib/nextstage.inc
+.include ../spice/ota.spice
 .include ../spice/arnstage.spice
 
 * PHASES

@@ -1,6 +1,7 @@
 startup: supply ramp with clocks running, output common mode and tail current
 .include lib/supplies.inc
 .include lib/nextstage.inc
+.include ../spice/ota.spice
 
 * SUPPLY RAMP
 * Bench only. The stage runs from its own 2 us ramp, so supplies.inc keeps feeding only the
