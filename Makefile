@@ -2,13 +2,28 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all deps ramp test check clean
+.PHONY: all deps layout ramp test check clean
 
-all: build/encoder.vvp
+all: build/encoder.vvp layout
 
 build/encoder.vvp: rtl/encoder.sv rtl/encoder_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# LAYOUT
+# One Magic script a cell, run in build/layout so that the top cell finds its leaves there.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LEAF_CELLS := $(filter-out ota,$(LAYOUT_CELLS))
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	@test -s $@ || { echo "error: $< wrote no $@"; exit 1; }
+
+build/layout/ota.gds: $(LEAF_CELLS:%=build/layout/%.gds)
 
 build/.deps: requirements.txt
 	@mkdir -p build

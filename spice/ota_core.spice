@@ -3,8 +3,8 @@
 * two gates, and get ad = as = 0.15*W and pd = ps = W.
 
 * INPUT PAIR
-xinp foldn inp tail vss sky130_fd_pr__nfet_01v8 w=55.05 l=0.25 nf=15 ad=8.26 as=8.26 pd=55.05 ps=55.05 $ 4.8 mS at 0.3 mA, 15 units of the vcmi replica
-xinn foldp inn tail vss sky130_fd_pr__nfet_01v8 w=55.05 l=0.25 nf=15 ad=8.26 as=8.26 pd=55.05 ps=55.05
+xinp foldn inp tail vss sky130_fd_pr__nfet_01v8 w=55.04 l=0.25 nf=16 ad=8.256 as=8.256 pd=55.04 ps=55.04 $ 4.8 mS at 0.3 mA, 15 units of the vcmi replica
+xinn foldp inn tail vss sky130_fd_pr__nfet_01v8 w=55.04 l=0.25 nf=16 ad=8.256 as=8.256 pd=55.04 ps=55.04
 xtail tail vbn tailsource vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=30 ad=27 as=27 pd=180 ps=180 $ 0.6 mA, 30 reference units
 
 * PMOS SOURCES
@@ -25,14 +25,4 @@ xsinkp sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=7.2 as=7.2 pd=
 xsinkcmp sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=7 ad=6.3 as=6.3 pd=42 ps=42 $ 0.14 mA, enough range for the CMFB
 xsinkn sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=7.2 as=7.2 pd=48 ps=48
 xsinkcmn sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=7 ad=6.3 as=6.3 pd=42 ps=42
-
-* WIRE LOADS
-cwfoldp foldp vss 10f
-cwfoldn foldn vss 10f
-cwsinkp sinkp vss 5f
-cwsinkn sinkn vss 5f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwinp inp vss 5f
-cwinn inn vss 5f
 .ends ota_core
