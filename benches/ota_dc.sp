@@ -54,6 +54,17 @@ foreach target -0.8 -0.75 -0.7 -0.65 -0.6 -0.55 -0.5 -0.45 -0.4 -0.3 -0.2 -0.1 0
   end
 end
 
+* device tables for the headroom of each group, at -0.6, 0 and +0.6 V out
+alter vtarget dc = -0.6
+op
+show m : vds vdsat > margins_low.txt
+alter vtarget dc = 0
+op
+show m : vds vdsat > margins_mid.txt
+alter vtarget dc = 0.6
+op
+show m : vds vdsat > margins_high.txt
+
 echo "gain_0p4_db = $gain04"
 echo "gain_0p6_db = $gain06"
 echo "gain_0p8_db = $gain08"

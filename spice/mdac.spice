@@ -87,6 +87,12 @@ xspn outn shortb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 p
 xsnd outp short outn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xspd outp shortb outn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* OUTPUT LOAD
+* Two units across the outputs, turned opposite ways, double as 0.3 pF a side for the differential
+* mode. They set the amplify-phase noise bandwidth, which the settling time can spare.
+xloadp outp outn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xloadn outn outp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
 * WIRE LOADS
 * The kit's MIM model has no bottom-plate parasitic, so each bottom plate carries it here with its routing.
 cwsump sump vss 15f

@@ -20,7 +20,4 @@ xloadin mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.44 as=0.
 
 * COMPENSATION
 xcomp out vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ sets the unity gain between the loop's -3 dB and the fold pole
-
-* WIRE LOADS
-cwout out vss 5f
 .ends ota_nboost

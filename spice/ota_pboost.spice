@@ -22,7 +22,4 @@ xmirin mirin mirror vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 ad=1.04 as=1.04
 
 * COMPENSATION
 xcomp out vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ sets the unity gain between the loop's -3 dB and the fold pole
-
-* WIRE LOADS
-cwout out vss 5f
 .ends ota_pboost
