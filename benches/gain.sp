@@ -7,12 +7,15 @@ gain: stage gain from inputs that share the mid code
 
 * INPUT
 * One level a cycle, stepped at 35 ns while the input switches are open: 0 (first cycle, not
-* fitted), then -80, -20, +20, +80 and +50 mV differential around 0.8 V.
-vinp_src vinp_s 0 pwl(0 0.8 34.95n 0.8 35.05n 0.76 84.95n 0.76 85.05n 0.79 134.95n 0.79 135.05n 0.81
-+ 184.95n 0.81 185.05n 0.84 234.95n 0.84 235.05n 0.825)
+* fitted), then -200, -100, -20, +20, +100 and +200 mV differential around 0.8 V, so that the
+* residue spans the whole +-0.8 V, where the OTA gain is lowest.
+vinp_src vinp_s 0 pwl(0 0.800 34.95n 0.800 35.05n 0.700 84.95n 0.700 85.05n 0.750 134.95n 0.750
++ 135.05n 0.790 184.95n 0.790 185.05n 0.810 234.95n 0.810 235.05n 0.850
++ 284.95n 0.850 285.05n 0.900)
 rinp vinp_s vinp 50
-vinn_src vinn_s 0 pwl(0 0.8 34.95n 0.8 35.05n 0.84 84.95n 0.84 85.05n 0.81 134.95n 0.81 135.05n 0.79
-+ 184.95n 0.79 185.05n 0.76 234.95n 0.76 235.05n 0.775)
+vinn_src vinn_s 0 pwl(0 0.800 34.95n 0.800 35.05n 0.900 84.95n 0.900 85.05n 0.850 134.95n 0.850
++ 135.05n 0.810 184.95n 0.810 185.05n 0.790 234.95n 0.790 235.05n 0.750
++ 284.95n 0.750 285.05n 0.700)
 rinn vinn_s vinn 50
 
 * DAC SELECT
@@ -46,7 +49,7 @@ ct6 t6 0 5f
 .control
 set num_threads=1
 save v(ph1e) v(ph2) v(vinp) v(vinn) v(voutp) v(voutn)
-tran 10p 300n
+tran 100p 350n
 linearize v(ph1e) v(ph2) v(vinp) v(vinn) v(voutp) v(voutn)
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,7 @@
 * The bench current enters a cascoded diode whose lower device sets vbn.
 xnrefc ibias vbnc vsetn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same density as the booster cascodes
 xnref vsetn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the OTA sinks and tail
-rnfilter ibias vbn vss sky130_fd_pr__res_high_po w=1 l=30 $ no DC current, keeps pin noise off the sinks
+rnfilter ibias vbn vss sky130_fd_pr__res_high_po w=1.41 l=42 $ no DC current, keeps pin noise off the sinks
 
 * NMOS CASCODE GATE
 * A diode at several times the cascode density puts vsetn, and so every sink's drain, a share of
@@ -44,7 +44,7 @@ xpbcn pbcn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 
 xcmisrc cmisrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA, one reference unit
 xcmisrcc vcmi vbpc cmisrc vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcmirep vcmi vcmi cmitail vss sky130_fd_pr__nfet_01v8 w=3.67 l=0.25 ad=1.064 as=1.064 pd=7.92 ps=7.92 $ 5.45 uA/um as the input pair
-rcmi cmitail vss vss sky130_fd_pr__res_high_po w=1 l=38 $ 12.5 kohm, 0.25 V at 20 uA
+rcmi cmitail vss vss sky130_fd_pr__res_high_po w=1.41 l=54.05 $ 12.5 kohm, 0.25 V at 20 uA
 xcmidecouple vcmi vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF against the summing-node reset
 
 * CMFB REFERENCE
