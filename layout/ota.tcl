@@ -1,0 +1,125 @@
+# Start from an empty cell, because load would read the last run's.
+file delete -force ota.mag ota.gds
+drc off
+load ota
+
+# GRID
+# Every x is measured from the core's left edge, every y from the cell's bottom edge.
+# The leaves face each other across a 1 um gap, and the booster rails run on metal2
+# buses below and above the stack.
+set width 45.0
+set gap 1.0
+set pitch 0.8
+set nboost_y [expr {7 * $pitch + 0.6}]
+set core_y [expr {$nboost_y + 29.8 + $gap}]
+set pboost_y [expr {$core_y + 73.0 + $gap}]
+set top [expr {$pboost_y + 22.4}]
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+proc place {cell name x y {flip ""}} {
+    getcell $cell {*}$flip child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+}
+
+# PLACEMENT
+# The n side is the mirror image of the p side about the core's centre line.
+place ota_core xcore 0 $core_y
+place ota_nboost xnboostp 0 $nboost_y
+place ota_nboost xnboostn $width $nboost_y h
+place ota_pboost xpboostp 0 $pboost_y
+place ota_pboost xpboostn $width $pboost_y h
+
+# STRAPS
+# sinkp and ncascp below the core, foldp and pcascp above, each at one x with its booster pin.
+foreach x {10.5 12.5} {
+    foreach column [list $x [expr {$width - $x}]] {
+        rect m3 [expr {$column - 0.2}] [expr {$nboost_y + 29.5}] [expr {$column + 0.2}] \
+            [expr {$core_y + 0.3}]
+        rect m3 [expr {$column - 0.2}] [expr {$core_y + 72.7}] [expr {$column + 0.2}] \
+            [expr {$pboost_y + 0.3}]
+    }
+}
+
+# RAIL BUSES
+# Each booster rail pin drops on metal3 to its own metal2 bus. Shared rails climb the
+# sides of the stack on metal3 risers, which also take the core's rail pins.
+# The risers stand 2 um off the stack, because the boosters' capacitors sit at its edges
+# and metal3 must keep 1.34 um from a MIM plate.
+set risers {vss -2.2 vbn -2.9 vbnc -3.6 vdd 47.2 vbp 47.9 vbpc 48.6}
+set bottom {vss 0.2 vbn 0.9 vbnc 1.6 vsetn 2.3 vbpc 3.0 vbp 19.9 vdd 20.6}
+set above {vss 0.5 vbpc 6.4 vbnc 9.2 vsetp 13.5 vbp 14.3 vdd 15.3 vbn 17.3}
+set buses [dict create]
+
+proc bus {y pins pin_y} {
+    global width risers buses
+    set index 0
+    foreach {net x} $pins {
+        set bus_y [expr {$y + $index * 0.8}]
+        set xs [list $x [expr {$width - $x}]]
+        if {[dict exists $risers $net]} {
+            lappend xs [dict get $risers $net]
+        }
+        foreach column $xs {
+            via2 $column $bus_y
+            if {$column >= 0 && $column <= $width} {
+                rect m3 [expr {$column - 0.2}] [expr {min($bus_y - 0.2, $pin_y)}] \
+                    [expr {$column + 0.2}] [expr {max($bus_y + 0.2, $pin_y)}]
+            }
+        }
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        rect m2 $left [expr {$bus_y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] \
+            [expr {$bus_y + 0.2}]
+        dict set buses $net,[expr {$bus_y > $pin_y}] [list $bus_y $left]
+        incr index
+    }
+}
+
+bus 0.5 $bottom [expr {$nboost_y + 0.3}]
+bus [expr {$top + 0.9}] $above [expr {$top - 0.3}]
+
+dict for {net x} $risers {
+    rect m3 [expr {$x - 0.2}] [expr {[lindex [dict get $buses $net,0] 0] - 0.2}] [expr {$x + 0.2}] \
+        [expr {[lindex [dict get $buses $net,1] 0] + 0.2}]
+}
+
+# The core's rail pins run out to their risers on metal2.
+foreach {net y} {vss 4.285 vbn 21.73 vdd 65.58 vbp 71.93} {
+    set x [dict get $risers $net]
+    set y [expr {$core_y + $y}]
+    via2 $x $y
+    rect m2 [expr {min($x - 0.2, $width - 0.3)}] [expr {$y - 0.2}] \
+        [expr {max($x + 0.2, 0.3)}] [expr {$y + 0.2}]
+}
+
+# PINS
+# Ports are numbered in the schematic's order. Signal ports sit on the core's own pins.
+set order {inp inn outp outn cmc tailsource vbn vbp vbnc vbpc vsetn vsetp vdd vss}
+foreach {net x y} {
+    inp 0 31.75 outp 0 40.26 tailsource 0 17.225
+    inn 44.7 27.7 outn 44.7 38.26 cmc 44.7 0.98
+} {
+    rect m2 $x [expr {$core_y + $y - 0.2}] [expr {$x + 0.3}] [expr {$core_y + $y + 0.2}]
+    label $net c metal2
+    port make [expr {[lsearch $order $net] + 1}]
+}
+foreach key [dict keys $buses] {
+    lassign [split $key ,] net above
+    if {$above && $net ne "vsetp"} continue
+    lassign [dict get $buses $key] y left
+    rect m2 $left [expr {$y - 0.2}] [expr {$left + 0.4}] [expr {$y + 0.2}]
+    label $net c metal2
+    port make [expr {[lsearch $order $net] + 1}]
+}
+
+save ota
+gds write ota
+quit -noprompt
