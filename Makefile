@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all deps layout ramp test check clean
+.PHONY: all deps layout layout-plot ramp test check clean
 
 all: build/encoder.vvp layout
 
@@ -24,6 +24,9 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "error: $< wrote no $@"; exit 1; }
 
 build/layout/ota.gds: $(LEAF_CELLS:%=build/layout/%.gds)
+
+layout-plot: build/layout/ota.gds
+	$(PYTHON) layout/plot.py $< doc/ota_layout.png
 
 build/.deps: requirements.txt
 	@mkdir -p build
