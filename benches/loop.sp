@@ -82,9 +82,14 @@ let ti = (2 - load)/load
 let tv = ac1.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
-let tph = cph(t)*180/pi
+* The principal phase is read at unity and taken into (-360, 0], because the unwrapped phase
+* can pick up a whole turn below unity on the extracted OTA.
+let tph = ph(t)*180/pi
 meas ac unity_hz when tdb=0 fall=1
 meas ac unity_phase find tph when tdb=0 fall=1
+if unity_phase > 0
+  let unity_phase = unity_phase - 360
+end
 let closed = mag(t/(1 + t))
 let halfpower = closed[0]/sqrt(2)
 meas ac closed_3db_hz when closed=$&halfpower fall=1

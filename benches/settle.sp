@@ -55,7 +55,8 @@ ct6 t6 0 5f
 .control
 set num_threads=1
 save v(ph2) v(voutp) v(voutn)
-tran 10p 300n
+* A 200 ps step read within 0.001 mV of a 10 ps step at 20 ns, at tt, ss_hot and ff_hot.
+tran 200p 300n
 linearize v(ph2) v(voutp) v(voutn)
 set wr_singlescale
 set wr_vecnames

@@ -64,3 +64,40 @@ Comparator and ladder
 - **Floating bias pin in the comparator bench.** The shared 20 uA source drove an unconnected node.
   The bench returns it through a bench-only 10 kohm resistor.
 
+
+Five corners and the drawn OTA
+------------------------------
+
+- **OTA gain of 75.7 dB at ff_hot.** The cascode gates took their headroom from res_high_po drops,
+  which shrink with low resistors while the saturation voltages grow hot. Every cascode gate and sink
+  reference now comes from a transistor replica at the cascode's own current density (a wide-swing
+  bias), and ``ota_dc`` prints the least Vds − Vdsat of each device group.
+- **A bias state with no current.** The wide-swing references (vbnc, vbp and vbpc) feed each other, so
+  the bias can also rest with every branch off. A start-up device lifts vbnc while it is low and is held
+  off once the bias runs, and two diodes clamp the ibias pin until the cascoded reference diode conducts.
+- **Slow operating points.** With the wide-swing bias, ngspice's dynamic gmin
+  stepping failed again and again in ``ota_dc``. Every bench now runs with ``rshunt=1e12``, a
+  1 Tohm path from each node to ground that carries under 2 pA. ``ota_dc`` at tt gave 96.68 dB over
+  ±0.6 V both with and without it.
+- **Boosters gave a third of the amplify-phase noise.** Most of each booster's current now flows in its
+  input pair and little in the folded branch, so the fold devices and the mirror add little to the
+  pair's noise. A MIM capacitor on each booster output sets its unity gain between the loop's −3 dB
+  frequency and the fold pole.
+- **Amplify-phase noise bandwidth set by the OTA alone.** Two MIM units across the outputs, turned
+  opposite ways, add 0.3 pF a side for the differential mode and narrow the noise bandwidth, which the
+  settling time can spare.
+- **Sampled noise term too low.** It counted the charge on Cs and Cf only. The charge frozen when ph1e
+  falls includes the summing node's parasitics, so ``noise`` now measures the whole summing-node
+  capacitance and takes the larger of the ``.noise`` run and kT of that capacitance.
+- **Stage gain fitted over a small residue.** Inputs of ±80 mV left the full-swing OTA gain out. The fit
+  now spans inputs to ±0.2 V at mid code. At a 100 ps step the next stage's switch kick at the end of
+  ph2 smeared into the sample, so the residue is read 0.5 ns before ph2 falls.
+- **Loop phase margin of 446.8° on the extracted OTA.** The loop is broken at the OTA output, and the
+  drawn core couples each output to the input that it feeds back positively. With the output driven by
+  the probe, this local path gives the return ratio a right-half-plane pole, and the unwrapped phase
+  gained a whole turn before unity. ``loop`` and ``ota_loop`` now read the principal phase at unity.
+- **Stage gain error of 0.178 % at tt with the drawn core.** The metal3 risers of the inputs ran one
+  track beside those of the outputs, which put 0.53 fF from each output onto the input that it feeds
+  back positively, against 0.24 pF of Cf. The input risers now sit at the centre between the two tail
+  risers, equally far from both outputs. The net coupling fell to about 0.09 fF, and ``gain`` at tt gave
+  0.020 %.

@@ -232,7 +232,8 @@ paint nwell
 # WIRING
 # Metal3 runs vertically with a track for each net, and metal2 stays inside its row.
 set risers {
-    {tail 0 {3 4 5} ""}
+    {tail -3 {3 4 5} ""}
+    {tail 3 {3 4 5} ""}
     {foldp -10 {4 5 6 7 8} top}
     {foldn 10 {4 5 6 7 8} top}
     {pcascp -12 {6} top}
@@ -243,8 +244,8 @@ set risers {
     {sinkn 10 {1 2} bottom}
     {ncascp -12 {2} bottom}
     {ncascn 12 {2} bottom}
-    {inp -4 {4 5} ""}
-    {inn 4 {4 5} ""}
+    {inp -0.5 {4 5} ""}
+    {inn 0.5 {4 5} ""}
     {vbn -9 {1 3} ""}
     {vbp 9 {7 8} ""}
 }
