@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all deps layout layout-plot ramp test check clean
+.PHONY: all deps layout layout-plot ramp test check crossings clean
 
 all: build/encoder.vvp layout
 
@@ -50,6 +50,13 @@ check: test build/encoder.vvp
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the two crossed corners, one run at a time.
+# RAMP=1 adds the ramp at ss_cold and ff_hot with the input common mode at 0.75 and 0.85 V,
+# about an hour and a half more.
+crossings: build/encoder.vvp layout
+	$(PYTHON) -m arnstage.crossings $(if $(filter 1,$(RAMP)),--ramp)
 
 clean:
 	rm -rf build

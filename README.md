@@ -71,6 +71,7 @@ installed from `requirements.txt` by the commands below.
 |---|---|
 | `make ramp` | Main job: builds the encoder, runs the 100-cycle ramp at the typical corner and plots the residue against the input in `doc/ramp_tt.png` |
 | `make check` | Tests: pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | Outside CI: each block's shortest bench at the crossed corners `ss_cold_low` and `ff_hot_high`, written to `doc/crossings.rst` (`RAMP=1` adds the ramp at two input common modes) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`, which CI prints.
