@@ -1,3 +1,4 @@
+import math
 import re
 
 from .measure import MeasureError
@@ -53,6 +54,9 @@ def core_groups(text):
             groups[instance] = CORE_GATES[gate]
         else:
             raise MeasureError(f"ota_core device {instance} has its gate on {gate}, which no group takes")
+    missing = sorted((set(CORE_GATES.values()) | {"tail"}) - set(groups.values()))
+    if missing:
+        raise MeasureError(f"ota_core has no device of the groups {', '.join(missing)}")
     return groups
 
 
@@ -79,12 +83,16 @@ def shown_margins(text):
         if not fields:
             continue
         if fields[0] == "device":
-            names = fields[1:]
-        elif fields[0] in ("vds", "vdsat") and names is not None:
+            names, vds = fields[1:], None
+        elif fields[0] in ("vds", "vdsat"):
             try:
                 values = [float(field) for field in fields[1:]]
             except ValueError:
                 raise MeasureError(f"unreadable line in the device table: {line.strip()}") from None
+            if names is None or (fields[0] == "vdsat" and vds is None):
+                raise MeasureError(f"{fields[0]} out of its place in the device table: {line.strip()}")
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"a value that is not finite in the device table: {line.strip()}")
             if len(values) != len(names):
                 raise MeasureError(f"{len(values)} values for {len(names)} devices: {line.strip()}")
             if fields[0] == "vds":
@@ -92,6 +100,8 @@ def shown_margins(text):
             else:
                 margins += [(name, abs(d) - abs(s)) for name, d, s in zip(names, vds, values)]
                 names = None
+    if names is not None:
+        raise MeasureError("the device table ends inside a block")
     if not margins:
         raise MeasureError("the device table holds no vds and vdsat")
     return margins

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 
@@ -28,6 +29,8 @@ def element_totals(text):
         elements[name] = value
     if total is None or not elements:
         raise MeasureError("the summary holds no onoise_total")
+    if not all(math.isfinite(value) and value >= 0.0 for value in [total, *elements.values()]):
+        raise MeasureError("a noise in the summary is negative or not finite")
     summed = sum(value * value for value in elements.values()) ** 0.5
     if abs(summed - total) > 0.01 * total:
         raise MeasureError(f"the elements add up to {summed:.4g} V, not the total {total:.4g} V")

@@ -1,5 +1,13 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write_record(path, columns):
@@ -16,6 +24,18 @@ def pulse(time, rise, fall, period, high=1.8, edge=100e-12):
     up = np.clip((phase - rise) / edge + 0.5, 0.0, 1.0)
     down = np.clip((phase - fall) / edge + 0.5, 0.0, 1.0)
     return high * (up - down)
+
+
+def post(module, folder, *arguments):
+    """Run a post script on FOLDER as signoff does: return code, printed figures and stderr."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", f"arnstage.{module}", *arguments], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
 
 
 @pytest.fixture
