@@ -1,6 +1,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
+JOBS ?= 1
 
 .PHONY: all deps layout layout-plot ramp test check crossings clean
 
@@ -37,7 +38,7 @@ deps: build/.deps
 
 # MAIN JOB
 # The ramp at the typical corner, then the residue against the input.
-ramp: build/encoder.vvp build/.deps
+ramp: build/encoder.vvp layout build/.deps
 	signoff sim signoff/arnstage.toml ramp --corner tt
 	$(PYTHON) -m arnstage.plot build/signoff/arnstage.sim.ramp/spec/ramp/tt/ramp.dat doc/ramp_tt.png
 
@@ -45,7 +46,7 @@ ramp: build/encoder.vvp build/.deps
 test: build/.deps
 	$(PYTHON) -m pytest -q tests
 
-check: test build/encoder.vvp
+check: test build/encoder.vvp layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -56,7 +57,7 @@ check: test build/encoder.vvp
 # RAMP=1 adds the ramp at ss_cold and ff_hot with the input common mode at 0.75 and 0.85 V,
 # about an hour and a half more.
 crossings: build/encoder.vvp layout
-	$(PYTHON) -m arnstage.crossings $(if $(filter 1,$(RAMP)),--ramp)
+	$(PYTHON) -m arnstage.crossings --jobs $(JOBS) $(if $(filter 1,$(RAMP)),--ramp)
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -168,18 +169,23 @@ def simulate(config, bench, corner, label):
             "exit": result.returncode, "seconds": elapsed, "output": result.stdout + result.stderr}
 
 
-def run_all(configs, ramp):
-    runs = []
+def run_all(configs, ramp, jobs):
+    tasks = []
     for corner in CROSSINGS:
         for bench, _ in BENCHES:
-            runs.append(simulate(configs["base"], bench, corner["name"], f"{bench}_{corner['name']}"))
+            tasks.append((configs["base"], bench, corner["name"], f"{bench}_{corner['name']}", None))
     if ramp:
         for corner in RAMP_CORNERS:
             for level in RAMP_LEVELS:
                 label = f"incm_{level:g}".replace(".", "p")
-                run = simulate(configs[label], "ramp", corner, f"ramp_{label}_{corner}")
-                run["incm"] = level
-                runs.append(run)
+                tasks.append((configs[label], "ramp", corner, f"ramp_{label}_{corner}", level))
+
+    # The ramps are queued last, so that each worker takes one once the short benches are done.
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(lambda task: simulate(*task[:4]), tasks))
+    for run, task in zip(runs, tasks):
+        if task[4] is not None:
+            run["incm"] = task[4]
     return runs
 
 
@@ -229,11 +235,13 @@ def judge(run, rows):
                 lines.append([where, name, value, "", "", "no row"])
                 continue
             status = verdicts.get(row["name"], ("not judged", ""))[0]
-            if status == "not judged" or (status != "met" and not row.get("stretch")):
+            label = row["name"]
+            if row.get("stretch"):
+                label += " (stretch)"
+            elif row.get("corners") and run["corner"] not in row["corners"]:
+                label += f" ({', '.join(row['corners'])} only)"
+            elif not status.startswith("met"):
                 good = False
-            label = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            if row.get("corners"):
-                label += f" (specified at {', '.join(row['corners'])})"
             lines.append([where, name, value, label, limit_text(row), status])
 
     printed = {name for _, name, _ in figures}
@@ -261,8 +269,8 @@ def minutes(seconds):
 
 
 def error_lines(run):
-    lines = [line for line in run["output"].splitlines() if re.search(r"error|fail|missed", line, re.I)]
-    return lines[-8:] or run["output"].splitlines()[-8:]
+    lines = [line for line in run["output"].splitlines() if line.strip() and not line.startswith("Not a sign-off")]
+    return lines[-12:]
 
 
 def write_results(state, corners, rows, runs):
@@ -284,7 +292,7 @@ def write_results(state, corners, rows, runs):
         if lines:
             section += [table(["Where", "Figure", "Value", "Row", "Limit", "Result"], lines), ""]
         if run["exit"] != 0 or not lines:
-            section += ["The run gave no figures. The last lines of its output are:", "", "::", ""]
+            section += [f"The run failed (exit {run['exit']}). signoff printed:", "", "::", ""]
             section += [f"    {line}" for line in error_lines(run)] + [""]
         sections.append("\n".join(section))
 
@@ -314,8 +322,9 @@ def write_results(state, corners, rows, runs):
         "Runs",
         "----",
         "",
-        "A run is met when every row that holds one of its figures is met. Run time is wall-clock time",
-        "on one core.",
+        "A run is met when every row that holds one of its figures at that corner is met. Stretch rows",
+        "and rows that the specification gives at other corners are printed for reference only. The",
+        f"minutes are wall-clock time, {state.get('jobs', 1)} simulations at a time on one core each.",
         "",
         table(["Bench", "Block", "Corner", "Minutes", "Result"], summary),
         "",
@@ -328,6 +337,7 @@ def write_results(state, corners, rows, runs):
 def main():
     parser = argparse.ArgumentParser(description="Short benches at the crossed corners, outside CI")
     parser.add_argument("--ramp", action="store_true", help="also the ramp at two input common modes")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at a time, each on one core")
     parser.add_argument("--report", action="store_true",
                         help="rewrite the results from the last runs without simulating")
     arguments = parser.parse_args()
@@ -340,9 +350,9 @@ def main():
             state, runs = saved["commit"], saved["runs"]
             limits = tomllib.loads((FOLDER / Path(tomllib.loads(CONFIG.read_text())["include"]).name).read_text())
         else:
-            state = commit_state()
+            state = dict(commit_state(), jobs=arguments.jobs)
             configs, limits = prepare(arguments.ramp)
-            runs = run_all(configs, arguments.ramp)
+            runs = run_all(configs, arguments.ramp, arguments.jobs)
             record.write_text(json.dumps({"commit": state, "runs": runs}, indent=1))
         misses = write_results(state, limits["corner"], limits["spec"], runs)
     except (CrossingError, OSError, KeyError, tomllib.TOMLDecodeError) as error:

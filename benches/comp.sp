@@ -8,10 +8,11 @@ vclkc_src clkc_s 0 pulse(0 {vdd} 21.95n 100p 100p 27.9n 50n)
 rclkc clkc_s clkc 100
 
 * INPUT RAMP
-* vin_diff rises 0.5 mV a period from 0.44 V at a common mode of 0.8 V
-vinp_src inp_s 0 pwl(0 1.02 12.1u 1.0805)
+* vin_diff rises 0.5 mV a period from 0.47 V at a common mode of 0.8 V. The 61 mV span
+* holds the threshold at over five offset sigmas either side.
+vinp_src inp_s 0 pwl(0 1.035 6.1u 1.0655)
 rinp inp_s inp 50
-vinn_src inn_s 0 pwl(0 0.58 12.1u 0.5195)
+vinn_src inn_s 0 pwl(0 0.565 6.1u 0.5345)
 rinn inn_s inn 50
 
 * DEVICE UNDER TEST
@@ -33,7 +34,7 @@ save clkc inp inn refp refn q
 
 * The record starts at 40 ns because the first decision follows no top-plate
 * reset. It ends just after the last rising clkc edge, which has no decision.
-tran 50p 12.073u 40n 100p
+tran 50p 6.073u 40n 100p
 
 linearize clkc inp inn refp refn q
 set wr_singlescale

@@ -53,6 +53,5 @@ end
 * FIGURES
 let pm = 180 + unity_phase
 echo "pm_deg = $&pm"
-echo "unity_hz = $&unity_hz"
 .endc
 .end

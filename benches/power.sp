@@ -26,7 +26,8 @@ rcmcdc xstage.cmc xstage.vbcm 1G
 .control
 set num_threads=1
 save vdd vrefp_s vrefn_s vcm_s vsupply#branch vrefp_src#branch vrefn_src#branch vcm_src#branch
-tran 50p 1.1u 0 50p
+* A 200 ps step read 3.055 mW against 3.056 mW at 50 ps, at tt.
+tran 200p 1.1u 0 200p
 
 * Average over 20 cycles after two warm-up cycles; the supply current includes the bias current.
 let supply = -v(vdd) * vsupply#branch

@@ -138,3 +138,120 @@ Second review
      - Drivers timing read from the ``settle`` waveforms. A check of the value that the next stage holds
        is still open, because the next-stage model in the testbenches samples on its top plate and adds
        its own charge injection (14 mV in the fast-input run).
+
+Review of the built stage
+-------------------------
+
+The stage as first landed was read as netlists, benches and waveforms, and a few benches were run again,
+including short benches at ff, 85 °C and 1.62 V. The figures in the last column are from ``signoff sim``
+runs of each bench at the five corners with the drawn OTA leaves and bias extracted, unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - At ff, 85 °C and 1.62 V with low resistors the OTA gave 75.7 dB over ±0.6 V, because the cascode
+       headroom came from res_high_po drops that shrink there while the saturation voltages grow.
+     - high
+     - Fifth corner ``ff_hot``. Every cascode gate and sink reference comes from a transistor replica at
+       the same current density. ``ota_dc`` prints the least Vds − Vdsat of each device group.
+     - ``ota_gain_0p6`` and ``ota_gain_0p8`` at five corners: 88.6 and 80.4 dB at ff_hot. The PMOS
+       cascodes keep the least margin there (4.6 mV at the worst output level).
+   * - RV-2
+     - ``input_noise`` was 202.8 µV at ff_cold, with the sources, sinks and boosters giving more than half
+       of the amplify share.
+     - high
+     - Quieter boosters, a 0.3 pF differential output load for the noise bandwidth, and the share of each
+       device group printed by ``noise``.
+     - ``input_noise`` at five corners: 170.5 to 190.9 µV. The boosters give 12 to 14 % of the amplify
+       noise power, the input pair 46 to 48 %.
+   * - RV-3
+     - ``gain`` fitted a residue of ±0.32 V, while the OTA gain is lowest at ±0.8 V.
+     - medium
+     - The fit spans inputs to ±0.2 V at mid code, a residue to ±0.8 V.
+     - ``gain_error`` at five corners (0.009 to 0.036 %) and ``gain_error_mismatch``.
+   * - RV-4
+     - The last CI run took 237 CPU-minutes at four corners on the schematic, 95 of them in ``gain`` at a
+       10 ps step.
+     - medium
+     - Each bench runs at the coarsest step that agrees with a fine-step run of it.
+     - CPU-minutes of each bench in the README, from the last whole run.
+   * - RV-5
+     - With held levels the residue error grows by about 0.5 mV a code step from mid code. The ladder's
+       50 µA through the 5 Ω reference sources lowers VREFP − VREFN by about 0.5 mV, so the DAC subtracts
+       about 0.06 % too little against the nominal 0.8 V.
+     - medium
+     - The ideal transfer keeps the nominal 0.8 V reference. The back end resolves the residue against
+       the same nominal reference, so a drop at this stage's reference pins is an error of the stage and
+       must be counted, not calibrated away by the bench. The model carries the DAC-step error.
+     - ``function_typical`` and ``function_corners`` against the nominal reference. The model and the
+       signed transfer plot are not built yet (``model`` and ``datasheet`` in ``signoff/pending``).
+   * - RV-6
+     - After 12 ns the settling error has a slow part of 0.1 to 0.2 mV with a time constant of several
+       nanoseconds, from the doublet or the CMFB refresh.
+     - low
+     - The model fits the doublet from ``settle`` at each corner.
+     - ``model_agreement`` and its 5 and 10 ns rows, not built yet (``model`` in ``signoff/pending``).
+   * - RV-7
+     - Booster phase margins were 52 to 56° before extraction, and wiring on the boosters' inner nodes
+       lowers them.
+     - low
+     - Each booster is drawn once, with its inner nodes short, and placed twice.
+     - ``booster_phase_margin`` at five corners, extracted: 46.6 to 53.4° (limit 45), least at ff_cold
+       in the PMOS-cascode booster.
+
+Review of the plan change
+-------------------------
+
+The change that added the fifth corner, split the OTA into leaf cells and planned its layout was
+reviewed once by reading the specification, the plan, the locked limits and the sign-off tool's help.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PC-1
+     - A larger resistor drop would only move the gain failure to ss with high resistors, where ±0.8 V
+       leaves 0.40 and 0.42 V for each pair of devices.
+     - high
+     - Wide-swing bias from transistor replicas.
+     - ``ota_gain_0p6`` at ff_hot (88.6 dB) and at ss_hot (92.3 dB), and ``ota_dc`` at ss with low
+       resistors among the crossings (``doc/crossings.rst``).
+   * - PC-2
+     - With wire loads kept as plain capacitors in ``spice/ota.spice``, LVS of the drawn top cell fails.
+     - high
+     - ``spice/ota.spice`` holds only the five instances, and the drawn leaves have no wire loads.
+     - ``lvs`` of ``signoff/ota.toml``, every cell.
+   * - PC-3
+     - The drawn top cell was held only to its DC gain, which capacitance extraction can't change, and the
+       stage runs leave out the wiring between the leaves.
+     - medium
+     - The top cell's row is the main-loop phase margin on its flat extraction. The leaves face each
+       other, so the nets between them are short straps, and their capacitance is given beside the
+       leaves' own.
+     - ``loop_phase_margin_drawn`` at five corners: 85.9 to 90.3°. The strap table in the README.
+   * - PC-4
+     - The sampled term counted the charge on Cs and Cf but not on the summing node's parasitics, so it
+       read about 96 µV instead of 115 to 120 µV.
+     - medium
+     - ``noise`` measures the whole summing-node capacitance, prints kT of it beside the ``.noise``
+       figure, and takes the larger.
+     - ``input_noise``: at tt and 85 °C the summing node is 1379 fF and kT/C gives 117.4 µV
+       (``sampled_hand_uv``), above the 99.2 µV of the ``.noise`` run, so 117.4 µV is used.
+   * - PC-5
+     - A fifth corner takes the run to 260 to 300 CPU-minutes, about 40 minutes on 8 cores.
+     - medium
+     - Each bench timed once at five corners and given the coarsest step that agrees with a fine-step run.
+     - The step checks and the CPU-minutes per bench in the README's run-time section.
