@@ -170,7 +170,7 @@ otherwise.
      - high
      - Quieter boosters, a 0.3 pF differential output load for the noise bandwidth, and the share of each
        device group printed by ``noise``.
-     - ``input_noise`` at five corners: 170.5 to 190.9 µV. The boosters give 12 to 14 % of the amplify
+     - ``input_noise`` at five corners: 170.5 to 190.9 µV. The boosters give 11 to 14 % of the amplify
        noise power, the input pair 46 to 48 %.
    * - RV-3
      - ``gain`` fitted a residue of ±0.32 V, while the OTA gain is lowest at ±0.8 V.
@@ -227,8 +227,8 @@ reviewed once by reading the specification, the plan, the locked limits and the 
        leaves 0.40 and 0.42 V for each pair of devices.
      - high
      - Wide-swing bias from transistor replicas.
-     - ``ota_gain_0p6`` at ff_hot (88.6 dB) and at ss_hot (92.3 dB), and ``ota_dc`` at ss with low
-       resistors among the crossings (``doc/crossings.rst``).
+     - ``ota_gain_0p6`` at ff_hot (88.6 dB) and at ss_hot (92.3 dB). ``ota_dc`` at ss with low
+       resistors, among the crossings, found no operating point and is listed in ``signoff/pending``.
    * - PC-2
      - With wire loads kept as plain capacitors in ``spice/ota.spice``, LVS of the drawn top cell fails.
      - high

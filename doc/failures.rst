@@ -101,3 +101,9 @@ Five corners and the drawn OTA
   back positively, against 0.24 pF of Cf. The input risers now sit at the centre between the two tail
   risers, equally far from both outputs. The net coupling fell to about 0.09 fF, and ``gain`` at tt gave
   0.020 %.
+- **No operating point at ss_cold_low.** Among the crossings, ``ota_dc`` and ``booster`` at ss,
+  1.62 V, −40 °C with low resistors and capacitors never reach their first analysis: gmin and source
+  stepping fail, and the transient operating point had not finished after 30 minutes. ``.nodeset`` values
+  from tt did not help the booster bench. The transient benches (``settle``, ``startup``) work at the same
+  corner, and so does ``cmloop``, whose operating point is found. The cause is not found yet, and the case
+  is listed in ``signoff/pending``.

@@ -21,56 +21,166 @@ d_cosim. It runs from 1.8 V (1.62 to 1.98 V) over −40 to 85 °C.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/arnstage.toml BENCH --corner CORNER --samples 0` run once for each bench and corner on 2026-12-25, with the blocks as committed. ss_hot and ss_cold differ only in temperature, so rows held at one temperature read the same at both. The whole `signoff run` of `.ci/run` on a clean clone the same day gave the same figures, with the verdict SIGNOFF OPEN (18 of 25 rows met, the rest listed in `signoff/pending`).
+The OTA is drawn: its core, its two boosters (each drawn once and placed twice) and its bias are Magic
+scripts under `layout/`, and every bench of the stage simulates these four leaf cells as extracted from
+their layouts (devices and capacitance, from `signoff`'s own extraction). The MDAC, CMFB, comparators,
+ladder and drivers stay schematic, with estimated wire loads, so `signoff` labels the stage's rows
+schematic or configured, never extracted. The comparator bench holds no OTA and is schematic throughout.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Settling error at 20 ns (mV) | ≤ 0.8 | 0.039 | 0.076 | 0.018 | 0.073 |
-| Settling error at 10 ns (mV), stretch | ≤ 0.8 at tt | 0.945 | 5.65 | 1.36 | 0.272 |
-| Stage gain error (%) | ≤ 0.2 | 0.084 | 0.023 | 0.112 | 0.078 |
-| OTA gain over ±0.6 V (dB) | ≥ 80 | 90.0 | 87.0 | 96.9 | 91.2 |
-| OTA gain at ±0.8 V (dB) | ≥ 60 | 88.0 | 78.2 | 92.2 | 90.3 |
-| Loop phase margin (deg) | ≥ 60 | 86.8 | 88.9 | 93.6 | 86.7 |
-| Booster unity gain over f−3dB | ≥ 1 | 2.41 | 2.72 | 2.97 | 2.15 |
-| Booster phase margin (deg) | ≥ 45 | 52.9 | 54.6 | 55.3 | 52.1 |
-| CM loop phase margin (deg) | ≥ 45 | 90.7 | 89.6 | 86.3 | 91.6 |
-| Comparator offset, nominal (mV, signed) | | −2.72 | −2.26 | −1.76 | −2.66 |
-| Input-referred noise at 85 °C (µV, .noise estimate) | ≤ 200 | 187.5 | 180.7 | 180.7 | **202.8** |
-| Power (mW) | ≤ 5 at tt | 3.01 | | | |
-| Start-up time after the ramp, −40 / 85 °C (µs) | ≤ 2 | 0 / 0 | 0.095 / 0 | 0.095 / 0 | 0 / 0 |
-| Tail current error after start-up, −40 / 85 °C (%) | ≤ 10 | 2.04 / 1.93 | 2.29 / 2.05 | 2.29 / 2.05 | 2.22 / 2.22 |
-| Ramp residue error, 100 cycles (mV) | ≤ 3.1 | 2.15 | 2.23 | 2.22 | 2.05 |
-| Ramp residue peak (mV) | ≤ 800 | 721 | 721 | 721 | 721 |
-| Codes more than one step from ideal thresholds | | 0 | 0 | 0 | 0 |
-| DAC-select margin to ph2 (ns) | | 1.23 | 1.23 | 1.23 | 1.23 |
-| Fast-input residue error at the fitted lag (mV), project row | ≤ 3.1 at tt | 2.24 | | | |
-| Fitted sampling lag of the fast input (ns), project row | ≤ 0.5 at tt | 0.207 | | | |
+The figures below are from the clean-clone CI run of commit b5dc40e on 2026-12-25 (`.ci/run`, the whole
+`signoff run` of both configurations), which ended in SIGNOFF OPEN for the stage (19 of 25 rows met, the
+other six listed in `signoff/pending`) and SIGNOFF PASS for the drawn OTA. The figures that CI does not
+print (the 10 ns settling away from tt and the comparator's nominal offset) come from `signoff sim
+signoff/arnstage.toml BENCH --corner CORNER --samples 0` runs of the same blocks, which also gave every
+figure of CI that they share. ss_hot and ss_cold differ only in temperature, so rows held at 85 °C read
+the same at both.
 
-At tt the ramp with the input common mode at 0.75 and 0.85 V gave 2.10 and 2.21 mV, with no code more than one step from ideal (`--at incm=0.75` and `--at incm=0.85`). The 20 fixed-seed mismatch samples of `gain` at tt gave 0.040 to 0.145 % (limit 0.2). The fast-input run fitted a sampling lag of 0.207 ns, the RC of the 50 ohm source and the switches.
+| Row | Limit | OTA | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Settling error at 20 ns (mV) | ≤ 0.8 | extracted | 0.078 | 0.354 | 0.051 | 0.116 | 0.437 |
+| Settling error at 10 ns (mV), stretch | ≤ 0.8 at tt | extracted | 3.90 | 16.4 | 5.18 | 0.723 | 7.13 |
+| Stage gain error (%) | ≤ 0.2 | extracted | 0.020 | 0.024 | 0.036 | 0.012 | 0.009 |
+| OTA gain over ±0.6 V (dB) | ≥ 80 | extracted | 96.7 | 92.3 | 96.5 | 98.5 | 88.6 |
+| OTA gain at ±0.8 V (dB) | ≥ 60 | extracted | 94.6 | 83.7 | 93.9 | 97.6 | 80.4 |
+| Loop phase margin (deg) | ≥ 60 | extracted | 86.9 | 88.0 | 90.4 | 86.8 | 86.0 |
+| Loop phase margin of the drawn top cell (deg), `signoff/ota.toml` | ≥ 60 | extracted, flat | 86.9 | 88.0 | 90.3 | 86.8 | 86.0 |
+| Booster unity gain over f−3dB | ≥ 1 | extracted | 2.34 | 2.40 | 2.47 | 2.15 | 1.92 |
+| Booster phase margin (deg) | ≥ 45 | extracted | 49.6 | 53.3 | 53.4 | 46.6 | 49.4 |
+| CM loop phase margin (deg) | ≥ 45 | extracted | 91.8 | 90.5 | 86.9 | 92.9 | 95.7 |
+| Comparator offset, nominal (mV, signed) | | none | −2.72 | −2.26 | −1.76 | −2.66 | −3.18 |
+| Input-referred noise at 85 °C (µV, .noise estimate) | ≤ 200 | extracted | 179.2 | 170.5 | 170.5 | 190.8 | 190.9 |
+| Power (mW) | ≤ 5 at tt | extracted | 3.05 | | | | |
+| Start-up time after the ramp, −40 / 85 °C (µs) | ≤ 2 | extracted | 0.395 / 0.145 | 0.745 / 0.395 | 0.745 / 0.395 | 0.195 / 0 | 0.645 / 0.295 |
+| Tail current error after start-up, −40 / 85 °C (%) | ≤ 10 | extracted | 3.38 / 1.84 | 2.57 / 1.40 | 2.57 / 1.40 | 4.35 / 2.20 | 3.28 / 1.17 |
+| Ramp residue error, 100 cycles (mV) | ≤ 3.1 | extracted | 1.91 | 1.97 | 1.94 | 2.10 | 2.39 |
+| Ramp residue peak (mV) | ≤ 800 | extracted | 721.6 | 721.0 | 721.3 | 721.8 | 722.2 |
+| Codes more than one step from ideal thresholds | | extracted | 0 | 0 | 0 | 0 | 0 |
+| Fast-input residue error at the fitted lag (mV), project row | ≤ 3.1 at tt | extracted | 2.20 | | | | |
+| Fitted sampling lag of the fast input (ns), project row | ≤ 0.5 at tt | extracted | 0.209 | | | | |
 
-![Residue against the input at tt](doc/ramp_tt.png)
+The comparator offsets at corners other than tt came from a 121 mV input span, which the bench has since
+narrowed to 61 mV. Both spans gave the same −2.72 mV at tt. The ramp with the input common mode at 0.75
+and 0.85 V gave 2.02 and 1.85 mV at ss_cold, 2.36 and 2.46 mV at ff_hot, with no code more than one step
+from ideal (`--at incm=0.75` and `--at incm=0.85`). The 20 fixed-seed mismatch samples of `gain`
+at tt gave 0.002 to 0.067 % (limit 0.2), and the comparator offset sigma over 30 samples at tt was
+5.26 mV (limit 15).
 
-Other figures printed by the same runs: closed-loop −3 dB frequency 123 MHz at tt (97 MHz at ss_hot), OTA second pole 11.5 times the loop unity-gain frequency at tt, OTA gain over ±0.4 V 90.6 dB at tt and 89.7 dB at ss_hot. The comparator offset sigma over 30 fixed-seed samples at tt was 5.26 mV (limit 15), from that CI run.
+Other figures printed by the same runs: closed-loop −3 dB frequency 95.0 MHz at tt (74.8 MHz at ss_hot,
+123 MHz at ff_cold), OTA second pole 11.3 to 14.1 times the loop unity-gain frequency, OTA gain over ±0.4 V
+91.5 dB at ff_hot. The least Vds − Vdsat that `ota_dc` prints is 4.6 mV, in the PMOS cascodes at ff_hot.
+The sampled noise term is kT of the whole summing node (1379 fF at tt, 117.4 µV), which is above the
+99.2 µV of the `.noise` run and is the one used.
 
+The amplify-phase noise splits over the device groups as below, in percent of its output noise power,
+from ngspice's per-device noise in the same `noise` runs at 85 °C. The tail and the bias give under
+0.001 %.
+
+| Group | tt | ss_hot, ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|
+| Input pair | 48.0 | 47.4 | 47.4 | 46.3 |
+| Sinks | 21.6 | 22.1 | 21.0 | 20.9 |
+| Sources | 14.8 | 14.3 | 15.1 | 14.8 |
+| Boosters | 12.1 | 11.2 | 13.7 | 13.9 |
+| Cascodes | 2.0 | 2.5 | 1.9 | 2.4 |
+| Switches | 1.5 | 2.5 | 1.1 | 1.8 |
+
+![Residue and its error against the input at tt, from a `signoff sim` ramp run of the committed deck](doc/ramp_tt.png)
+
+## Layout
+
+Each leaf is drawn from the kit's device generators by a short Magic Tcl script, and `make layout`
+builds them and the top cell `ota` in `build/layout/`. The input pair is common-centroid with dummies,
+and each matched pair of sources, cascodes and sinks is interdigitated with end dummies. `signoff/ota.toml`
+holds the top cell, which is DRC-clean and matches `spice/ota.spice` in LVS. Its row
+`loop_phase_margin_drawn` runs `ota_loop` on the flat extraction of the top cell with the bias.
+
+| Cell | Size (µm) | Area (µm²) |
+|---|---|---|
+| `ota` (top) | 52.6 × 139.0 | 7311 |
+| `ota_core` | 45.0 × 73.0 | 3285 |
+| `ota_nboost` | 20.8 × 29.8 | 620 |
+| `ota_pboost` | 18.7 × 22.4 | 419 |
+| `bias` | 54.3 × 60.5 | 3287 |
+
+The stage runs leave out the straps between the leaves. Their capacitance, summed over every capacitor of
+each net in `signoff extract signoff/ota.toml`, is small against the leaves' own:
+
+| Net | Top cell (fF) | Leaves alone (fF) |
+|---|---|---|
+| foldp / foldn | 108.90 / 109.42 | 108.83 / 109.35 |
+| sinkp / sinkn | 36.77 / 36.19 | 36.69 / 36.10 |
+| pcascp / pcascn | 34.14 / 35.42 | 34.07 / 35.35 |
+| ncascp / ncascn | 18.55 / 17.50 | 18.42 / 17.37 |
+
+![The drawn OTA](doc/ota_layout.png)
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
+| The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
+
+## Run time
+
+Each bench runs at the coarsest step that agreed with a finer run of it. The checks were run once, outside
+CI, at the corners named.
+
+| Bench | Step | Check |
+|---|---|---|
+| `settle` | 200 ps | within 0.001 mV of 10 ps at 20 ns, at tt, ss_hot and ff_hot |
+| `gain` | 100 ps | within 0.002 % of 10 ps, at tt |
+| `power` | 200 ps | 3.055 against 3.056 mW at 50 ps, at tt |
+| `ramp` | 200 ps, reltol 1e-3 | within 0.011 mV of 100 ps at reltol 1e-4, at tt |
+| `sine` | 200 ps, reltol 1e-3 | within 0.015 mV of 100 ps at reltol 1e-4, at tt |
+| `comp` | 50 ps | a 61 mV input span in place of 121 mV gave the same offset, at tt |
+
+The clean-clone CI run took 30 minutes on 8 cores. The table gives the time of each bench's runs in it,
+each run one ngspice process on one core, read from the run folders. Four simulations of the corner
+crossings ran beside it at low priority, so these times are somewhat high.
+
+| Bench | Runs | CPU-minutes | Longest run (min) |
+|---|---|---|---|
+| `ramp` | 5 | 85.8 | 17.8 |
+| `gain` | 25 | 48.3 | 2.4 |
+| `startup` | 10 | 30.1 | 3.8 |
+| `comp` | 30 | 16.5 | 0.6 |
+| `power` | 1 | 8.4 | 8.4 |
+| `loop` | 5 | 7.6 | 2.5 |
+| `ota_dc` | 5 | 4.3 | 1.8 |
+| `settle` | 5 | 4.0 | 0.9 |
+| `booster` | 5 | 3.0 | 0.9 |
+| `sine` | 1 | 3.0 | 3.0 |
+| `noise` | 5 | 2.1 | 0.7 |
+| `cmloop` | 5 | 0.8 | 0.2 |
+| All | 102 | 213.8 | |
+
+The planted circuit fault added about a minute of wall time and `signoff/ota.toml` under half a minute.
+The whole run is about 215 CPU-minutes, above the project's budget of 200, mostly in the five ramps. At two
+runs at a time, as on a two-core machine, that comes to about 110 minutes, an estimate from these times.
 
 ## Status
 
-The whole stage converts at every corner on the schematic. One binding row is missed: the noise estimate
-at ff_cold (202.8 µV against 200), where the OTA's amplify-phase noise is twice its budget and the
-boosters give a third of it. The real-number model, the encoder's own bench and its OpenROAD flow, the OTA
-layout with its extraction, the datasheet and the planted faults are not built yet. Each of these, and
-every other open item, is a row of `signoff/pending`.
+Every binding transistor row is met at the five corners, with the OTA leaves and bias extracted, and the
+drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossings run outside CI
+(`doc/crossings.rst`), `ota_dc` and `booster` find no operating point at ss, −40 °C, 1.62 V with low
+resistors and capacitors, which is listed. The whole CI run is about 215 CPU-minutes, above the budget
+of 200. The real-number model, the encoder's own bench and
+its OpenROAD flow, the datasheet, the planted fault that moves a model figure and the logic fault are not
+built yet. Each of these, and every other open item, is a row of `signoff/pending`.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
-Icarus Verilog 13 and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, matplotlib and pytest is
+Icarus Verilog 13, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, matplotlib and pytest is
 installed from `requirements.txt` by the commands below.
 
 | Command | What it does |
 |---|---|
 | `make ramp` | Main job: builds the encoder, runs the 100-cycle ramp at the typical corner and plots the residue against the input in `doc/ramp_tt.png` |
 | `make check` | Tests: pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | Draws the OTA leaves, the bias and the top cell into `build/layout/` (both commands above run it) |
+| `make layout-plot` | Redraws `doc/ota_layout.png` from the built top cell, with KLayout's Python module |
 | `make crossings` | Outside CI: each block's shortest bench at the crossed corners `ss_cold_low` and `ff_hot_high`, written to `doc/crossings.rst` (`RAMP=1` adds the ramp at two input common modes) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
@@ -80,10 +190,11 @@ failing item is listed in `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block, and the parent `arnstage.spice` |
+| `spice/` | One hand-written subcircuit a block or leaf cell, the OTA parent `ota.spice` and the stage parent `arnstage.spice` |
+| `layout/` | One Magic Tcl script a drawn cell, and the layout plot |
 | `rtl/` | The encoder and its d_cosim wrapper |
 | `benches/` | ngspice decks, one a figure group, and shared pieces in `benches/lib/` |
 | `arnstage/` | Measurements on the records that the decks write, and the ramp plot |
-| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations of the stage and of the drawn OTA, the locked limits and the pending list |
 | `doc/` | Design review, failure notes and plots |
