@@ -1,0 +1,90 @@
+// Real-number model of the 2.5-bit, gain-4 stage: comparators, DAC subtraction and settling residue.
+`timescale 1ns / 1ps
+
+module arnstage_model #(
+    parameter real VREF        = 0.8,     // reference of the ideal transfer (V)
+    parameter real GAIN_ERROR  = 0.0,     // static gain error, gain = 4 (1 - GAIN_ERROR)
+    parameter real DAC_ERROR   = 0.0,     // DAC step error, step = VREF (1 - DAC_ERROR)
+    parameter real OFFSET      = 0.0,     // residue offset (V)
+    parameter real TAU         = 1.7,     // linear settling time constant (ns)
+    parameter real SLEW        = 1.0,     // output slew rate (V/ns)
+    parameter real DELAY       = 0.0,     // start of the response after ph2 rises (ns)
+    parameter real DOUBLET     = 0.0,     // doublet amplitude, a fraction of the step
+    parameter real DOUBLET_TAU = 5.0,     // doublet time constant (ns)
+    parameter real OFFSET1     = 0.0,     // comparator offsets (V), t1 .. t6
+    parameter real OFFSET2     = 0.0,
+    parameter real OFFSET3     = 0.0,
+    parameter real OFFSET4     = 0.0,
+    parameter real OFFSET5     = 0.0,
+    parameter real OFFSET6     = 0.0,
+    parameter real STEP        = 0.01     // output update interval (ns)
+) (
+    input  logic       ph1,    // track, output short
+    input  logic       ph1e,   // falling edge samples vin and latches the comparators
+    input  logic       ph2,    // amplify
+    input  real        vin,    // differential input (V)
+    input  logic [2:0] up,     // unit i to +VREF
+    input  logic [2:0] dn,     // unit i to -VREF
+    output logic [5:0] therm,  // t1 .. t6
+    output real        vres    // differential residue (V)
+);
+
+  real thresholds[6];
+  real offsets[6];
+  real sampled;
+  real target;
+  real start;
+
+  initial begin
+    thresholds = '{-5.0 / 8.0, -3.0 / 8.0, -1.0 / 8.0, 1.0 / 8.0, 3.0 / 8.0, 5.0 / 8.0};
+    offsets = '{OFFSET1, OFFSET2, OFFSET3, OFFSET4, OFFSET5, OFFSET6};
+    therm = 6'b000111;
+    vres = 0.0;
+    sampled = 0.0;
+  end
+
+  // SAMPLE AND DECIDE
+  // Ladder taps sit at +-1/8, 3/8 and 5/8 of VREF.
+  always @(negedge ph1e) begin
+    sampled = vin;
+    for (int k = 0; k < 6; k++) therm[k] <= vin > thresholds[k] * VREF + offsets[k];
+  end
+
+  // DAC LEVEL
+  function automatic int dac_level(input logic [2:0] u, input logic [2:0] d);
+    return int'(u[0]) + int'(u[1]) + int'(u[2]) - int'(d[0]) - int'(d[1]) - int'(d[2]);
+  endfunction
+
+  // STEP RESPONSE
+  // Slews at SLEW until the remaining step is SLEW * TAU, then settles with TAU. The doublet adds
+  // a slow part of the step, DOUBLET * step * (exp(-t / DOUBLET_TAU) - exp(-t / TAU)).
+  function automatic real response(input real step, input real t);
+    real size, slew_end, main;
+    if (t <= 0.0) return 0.0;
+    size = step < 0.0 ? -step : step;
+    if (size <= SLEW * TAU) begin
+      main = step * (1.0 - $exp(-t / TAU));
+    end else begin
+      slew_end = (size - SLEW * TAU) / SLEW;
+      if (t < slew_end) main = (step < 0.0 ? -SLEW : SLEW) * t;
+      else main = step - (step < 0.0 ? -SLEW : SLEW) * TAU * $exp(-(t - slew_end) / TAU);
+    end
+    return main - DOUBLET * step * ($exp(-t / DOUBLET_TAU) - $exp(-t / TAU));
+  endfunction
+
+  // AMPLIFY
+  // Vres = 4 (1 - GAIN_ERROR) (vin - d VREF (1 - DAC_ERROR) / 4) + OFFSET, from zero after the ph1 short.
+  always @(posedge ph2) begin
+    target = 4.0 * (1.0 - GAIN_ERROR) * (sampled - dac_level(up, dn) * VREF * (1.0 - DAC_ERROR) / 4.0)
+        + OFFSET;
+    start = $realtime;
+    while (ph2) begin
+      vres = response(target, $realtime - start - DELAY);
+      #(STEP);
+    end
+  end
+
+  // RESET
+  always @(posedge ph1) vres = 0.0;
+
+endmodule
