@@ -49,7 +49,8 @@ ct6 t6 0 5f
 .control
 set num_threads=1
 save v(ph1e) v(ph2) v(vinp) v(vinn) v(voutp) v(voutn)
-tran 100p 350n
+* A 200 ps step read the error 0.0016 % above a 20 ps step (0.0216 against 0.0200 %), at tt.
+tran 200p 350n
 linearize v(ph1e) v(ph2) v(vinp) v(vinn) v(voutp) v(voutn)
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,6 @@
 ARNSTAGE power over 20 clocked cycles
+* reltol 1e-3 read 3.0555 mW against 3.0549 mW at reltol 1e-4, at tt, in two thirds of the time.
+.options reltol=1e-3
 .include lib/supplies.inc
 .include lib/clocks.inc
 .include lib/encoder.inc

@@ -1,4 +1,7 @@
 startup: supply ramp with clocks running, output common mode and tail current
+* reltol 1e-3 gave the start-up time within one cycle and the final CM error within 1.6 mV of
+* reltol 1e-4 at tt, -40 and 85 C, in half the time.
+.options reltol=1e-3
 .include lib/supplies.inc
 .include lib/nextstage.inc
 .include ../spice/ota.spice

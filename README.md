@@ -129,11 +129,12 @@ CI, at the corners named.
 | Bench | Step | Check |
 |---|---|---|
 | `settle` | 200 ps | within 0.001 mV of 10 ps at 20 ns, at tt, ss_hot and ff_hot |
-| `gain` | 100 ps | within 0.002 % of 10 ps, at tt |
-| `power` | 200 ps | 3.055 against 3.056 mW at 50 ps, at tt |
-| `ramp` | 200 ps, reltol 1e-3 | within 0.011 mV of 100 ps at reltol 1e-4, at tt |
+| `gain` | 200 ps | within 0.0016 % of 20 ps, at tt (100 ps read within 0.002 % of 10 ps) |
+| `power` | 200 ps, reltol 1e-3 | 3.055 against 3.056 mW at 50 ps, and 3.0555 against 3.0549 mW at reltol 1e-4, at tt |
+| `ramp` | 400 ps, reltol 1e-3 | every cycle's residue within 0.067 mV of 200 ps, which read within 0.011 mV of 100 ps at reltol 1e-4, at tt |
 | `sine` | 200 ps, reltol 1e-3 | within 0.015 mV of 100 ps at reltol 1e-4, at tt |
 | `comp` | 50 ps | a 61 mV input span in place of 121 mV gave the same offset, at tt |
+| `startup` | 1 ns, reltol 1e-3 | start-up time within one 50 ns cycle and final CM error within 1.6 mV of reltol 1e-4, at tt, −40 and 85 °C |
 
 The clean-clone CI run took 30 minutes on 8 cores. The table gives the time of each bench's runs in it,
 each run one ngspice process on one core, read from the run folders. Four simulations of the corner
