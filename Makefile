@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 JOBS ?= 1
 
-.PHONY: all deps layout layout-plot ramp test check crossings clean
+.PHONY: all deps layout layout-plot ramp logic-bench test check crossings clean
 
 all: build/encoder.vvp layout
 
@@ -41,6 +41,27 @@ deps: build/.deps
 ramp: build/encoder.vvp layout build/.deps
 	signoff sim signoff/arnstage.toml ramp --corner tt
 	$(PYTHON) -m arnstage.plot build/signoff/arnstage.sim.ramp/spec/ramp/tt/ramp.dat doc/ramp_tt.png
+
+# LOGIC
+# The encoder's self-checking bench around the model, then its reset test. Both are compiled afresh on
+# every call, because signoff plants the logic fault in a copy whose build folder may hold old ones.
+LOGIC_DIR = $(or $(SIGNOFF_DIR),build/logic)
+
+define run_logic
+	vvp -n $(LOGIC_DIR)/$(1).vvp >$(LOGIC_DIR)/$(1).log 2>&1; status=$$?; cat $(LOGIC_DIR)/$(1).log; \
+	  test $$status -eq 0 || { echo "error: $(1) exited with $$status" >&2; exit 1; }
+	@test "$$(grep -cx '$(2) = [0-9][0-9]*' $(LOGIC_DIR)/$(1).log)" -eq 1 || \
+	  { echo "error: $(1) printed no single $(2) figure" >&2; exit 1; }
+endef
+
+logic-bench:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -s encoder_tb -o $(LOGIC_DIR)/encoder_tb.vvp \
+	  rtl/encoder.sv model/arnstage_model.sv benches/logic/encoder_tb.sv
+	iverilog -g2012 -Wall -s encoder_reset_tb -o $(LOGIC_DIR)/encoder_reset_tb.vvp \
+	  rtl/encoder.sv benches/logic/encoder_reset_tb.sv
+	$(call run_logic,encoder_tb,failures)
+	$(call run_logic,encoder_reset_tb,unknowns)
 
 # TESTS
 test: build/.deps

@@ -120,6 +120,48 @@ each net in `signoff extract signoff/ota.toml`, is small against the leaves' own
 |---|---|---|
 | The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
+| The encoder's reset word written as the mid code (3) in place of its thermometer word | `tests/faults/encoder_reset_code.patch` | `logic_bench` (24 failures) |
+
+The logic fault's figure comes from `signoff sim signoff/arnstage.toml logic --corner tt` on a copy of
+the tree with the patch applied. The whole `faults` check was not run for it, because `--only` selects
+every fault at once and the OTA fault reruns its transistor bench at five corners.
+
+## Encoder bench
+
+`make logic-bench` runs two Icarus testbenches on `rtl/encoder.sv` and prints `failures` and `unknowns`.
+The `logic` bench of `signoff/arnstage.toml` calls the same target, which fails if a compile or a run
+fails or a figure is missing.
+
+`benches/logic/encoder_tb.sv` closes the loop through the real-number model with its default parameters.
+The model's decisions go into the encoder, and the encoder's up and dn set the model's DAC level. Over
+444 cycles the input ramps slowly from −0.78 to +0.78 V and back, then takes 304 random levels. In the
+last 64 cycles every 6-bit word is forced into the flops in turn, and before them about one cycle in six
+gets a bubble between the model and the encoder (a pair swapped across the transition, or a lone flipped
+bit away from it). Reset is held for the first two cycles and asserted twice more, once in ph1 and once
+inside ph2. The bench checks:
+
+- code, up and dn at both ph2 edges and 0.1 ns after each reset edge, against the DAC rule applied to the
+  word that the flops took, or against mid code (3, no unit selected) from reset until the next clk edge
+- the residue at the end of ph2 against 4·vin − (code − 3)·0.8 V within 0.8 mV, on every cycle
+- the residue within ±0.8 V on every cycle whose flops took the model's own word outside reset
+- that every code and every word was registered, and that bubble, reset and range checks all ran
+
+`benches/logic/encoder_reset_tb.sv` clocks unknown decisions into the encoder, asserts reset between two
+edges and counts the output bits that are X or Z 1 ns after the assertion and 1 ns after the next clk
+edge, with the decisions still unknown.
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| `logic_bench` | `logic.failures` | 0 | 0 |
+| `logic_reset` | `logic.unknowns` | 0 | 0 |
+
+These results are from `signoff sim signoff/arnstage.toml logic --corner tt`. We also ran both benches
+by hand on ten single edits of the encoder that were not kept. Nine were caught. A synchronous reset
+gave 3 failures and 9 unknowns, and a code counted from the unregistered decisions gave 11 failures and
+6 unknowns. The other seven were caught by the bench alone: the reset word as the number 3, a priority
+encoder in place of the count, adjacent bits paired for the units, the partner index off by one, up and
+dn swapped, dn as a NAND and up from one bit only. The reset word written in reversed bit order
+(6'b111000) was not caught, because it gives the same outputs.
 
 ## Run time
 
@@ -165,9 +207,9 @@ Every binding transistor row is met at the five corners, with the OTA leaves and
 drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossings run outside CI
 (`doc/crossings.rst`), `ota_dc` and `booster` find no operating point at ss, −40 °C, 1.62 V with low
 resistors and capacitors, which is listed. The whole CI run is about 215 CPU-minutes, above the budget
-of 200. The real-number model, the encoder's own bench and
-its OpenROAD flow, the datasheet, the planted fault that moves a model figure and the logic fault are not
-built yet. Each of these, and every other open item, is a row of `signoff/pending`.
+of 200. The encoder's self-checking bench, its reset test and the logic fault are in place. The
+real-number model, the encoder's OpenROAD flow, the datasheet and the planted fault that moves a model
+figure are not built yet. Each of these, and every other open item, is a row of `signoff/pending`.
 
 ## Running it
 
@@ -181,6 +223,7 @@ installed from `requirements.txt` by the commands below.
 | `make check` | Tests: pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | Draws the OTA leaves, the bias and the top cell into `build/layout/` (both commands above run it) |
 | `make layout-plot` | Redraws `doc/ota_layout.png` from the built top cell, with KLayout's Python module |
+| `make logic-bench` | The encoder's self-checking bench around the model and its reset test, in Icarus |
 | `make crossings` | Outside CI: each block's shortest bench at the crossed corners `ss_cold_low` and `ff_hot_high`, written to `doc/crossings.rst` (`RAMP=1` adds the ramp at two input common modes) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
@@ -193,7 +236,7 @@ failing item is listed in `signoff/pending`, which CI prints.
 | `spice/` | One hand-written subcircuit a block or leaf cell, the OTA parent `ota.spice` and the stage parent `arnstage.spice` |
 | `layout/` | One Magic Tcl script a drawn cell, and the layout plot |
 | `rtl/` | The encoder and its d_cosim wrapper |
-| `benches/` | ngspice decks, one a figure group, and shared pieces in `benches/lib/` |
+| `benches/` | ngspice decks, one a figure group, shared pieces in `benches/lib/`, and the encoder's testbenches in `benches/logic/` |
 | `arnstage/` | Measurements on the records that the decks write, and the ramp plot |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations of the stage and of the drawn OTA, the locked limits and the pending list |
