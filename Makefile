@@ -43,8 +43,8 @@ ramp: build/encoder.vvp layout build/.deps
 	$(PYTHON) -m arnstage.plot build/signoff/arnstage.sim.ramp/spec/ramp/tt/ramp.dat doc/ramp_tt.png
 
 # LOGIC
-# The encoder's self-checking bench around the model, then its reset test. Both are compiled afresh on
-# every call, because signoff plants the logic fault in a copy whose build folder may hold old ones.
+# The encoder's self-checking bench around the model, then its reset test. Both are compiled on every
+# call, so that a patched encoder is never run from an older build.
 LOGIC_DIR = $(or $(SIGNOFF_DIR),build/logic)
 
 define run_logic
