@@ -123,8 +123,8 @@ each net in `signoff extract signoff/ota.toml`, is small against the leaves' own
 | The encoder's reset word written as the mid code (3) in place of its thermometer word | `tests/faults/encoder_reset_code.patch` | `logic_bench` (24 failures) |
 
 The logic fault's figure comes from `signoff sim signoff/arnstage.toml logic --corner tt` on a copy of
-the tree with the patch applied. The whole `faults` check was not run for it, because `--only` selects
-every fault at once and the OTA fault reruns its transistor bench at five corners.
+commit f7f0f5a with the patch applied. The whole `faults` check was not run for it, because `--only`
+selects every fault at once and the OTA fault reruns its transistor bench at five corners.
 
 ## Encoder bench
 
@@ -155,13 +155,13 @@ edge, with the decisions still unknown.
 | `logic_bench` | `logic.failures` | 0 | 0 |
 | `logic_reset` | `logic.unknowns` | 0 | 0 |
 
-These results are from `signoff sim signoff/arnstage.toml logic --corner tt`. We also ran both benches
-by hand on ten single edits of the encoder that were not kept. Nine were caught. A synchronous reset
-gave 3 failures and 9 unknowns, and a code counted from the unregistered decisions gave 11 failures and
-6 unknowns. The other seven were caught by the bench alone: the reset word as the number 3, a priority
-encoder in place of the count, adjacent bits paired for the units, the partner index off by one, up and
-dn swapped, dn as a NAND and up from one bit only. The reset word written in reversed bit order
-(6'b111000) was not caught, because it gives the same outputs.
+These results are from `signoff sim signoff/arnstage.toml logic --corner tt` on commit f7f0f5a. We also
+ran both benches by hand on ten single edits of the encoder that were not kept. Nine were caught. A
+synchronous reset gave 3 failures and 9 unknowns, and a code counted from the unregistered decisions
+gave 11 failures and 6 unknowns. The other seven were caught by the bench alone: the reset word as the
+number 3, a priority encoder in place of the count, adjacent bits paired for the units, the partner
+index off by one, up and dn swapped, dn as a NAND and up from one bit only. The reset word written in
+reversed bit order (6'b111000) was not caught, because it gives the same outputs.
 
 ## Run time
 
