@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -31,9 +32,55 @@ def residue_plot(record, picture):
     figure.savefig(picture, dpi=90)
 
 
+def read_loop(record):
+    """Frequency, loop gain (dB) and unwrapped phase (deg) of a loop.dat, phase in (-360, 0] at unity."""
+    path = Path(record)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    with path.open() as stream:
+        header = stream.readline().split()
+    if header != ["frequency", "tdb", "tph"]:
+        raise RecordError(f"{path}: expected frequency, tdb and tph, found {' '.join(header)}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if data.shape[1] != 3 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: not a loop-gain record")
+    frequency, gain, phase = data.T
+    phase = np.degrees(np.unwrap(np.radians(phase)))
+    below = np.nonzero(gain < 0)[0]
+    if len(below) == 0:
+        raise RecordError(f"{path}: the loop gain never falls below unity")
+    unity = below[0]
+    phase -= 360.0 * np.ceil(phase[unity] / 360.0)
+    return frequency, gain, phase
+
+
+def loop_plot(records, picture):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.6))
+    for corner, record in records:
+        frequency, gain, phase = read_loop(record)
+        top.semilogx(frequency, gain, label=corner)
+        bottom.semilogx(frequency, phase, label=corner)
+    top.axhline(0, color="0.6", linewidth=0.8)
+    bottom.axhline(-180, color="0.6", linewidth=0.8)
+    top.set_ylabel("loop gain (dB)")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    top.legend(loc="lower left")
+    for axis in (top, bottom):
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=90)
+
+
 if __name__ == "__main__":
     try:
-        residue_plot(sys.argv[1], sys.argv[2])
-    except (RecordError, measure.MeasureError, IndexError) as error:
+        if sys.argv[1] == "--loop":
+            loop_plot([argument.split("=", 1) for argument in sys.argv[3:]], sys.argv[2])
+        else:
+            residue_plot(sys.argv[1], sys.argv[2])
+    except (RecordError, measure.MeasureError, IndexError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -96,6 +96,9 @@ meas ac closed_3db_hz when closed=$&halfpower fall=1
 let gmph = cph(ac1.gm)*180/pi
 let gmph45 = gmph[0] - 45
 meas ac fold_pole_hz when gmph=$&gmph45 fall=1
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tdb tph
 
 * NMOS-cascode booster on the outp side, plots ac3 and ac4
 alter @vprobenb[acmag] = 1
