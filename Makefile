@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 JOBS ?= 1
 
-.PHONY: all deps layout layout-plot ramp test check crossings clean
+.PHONY: all deps layout layout-plot ramp test check crossings linearity clean
 
 all: build/encoder.vvp layout
 
@@ -58,6 +58,12 @@ check: test build/encoder.vvp layout
 # about an hour and a half more.
 crossings: build/encoder.vvp layout
 	$(PYTHON) -m arnstage.crossings --jobs $(JOBS) $(if $(filter 1,$(RAMP)),--ramp)
+
+# LINEARITY
+# Outside CI: the model bench at each corner (MODEL_CORNERS=tt,ss_hot for fewer), then long
+# records on the model with the fitted parameters, written to doc/linearity.rst and two plots.
+linearity: build/encoder.vvp layout build/.deps
+	$(PYTHON) -m arnstage.linearity --jobs $(JOBS) $(if $(MODEL_CORNERS),--corners $(MODEL_CORNERS))
 
 clean:
 	rm -rf build

@@ -107,3 +107,23 @@ Five corners and the drawn OTA
   from tt did not help the booster bench. The transient benches (``settle``, ``startup``) work at the same
   corner, and so does ``cmloop``, whose operating point is found. The cause is not found yet, and the case
   is listed in ``signoff/pending``.
+
+
+Real-number model
+-----------------
+
+- **A single step response missed by 17 mV at 5 ns.** The first model slewed at a hard limit and
+  then settled with one time constant and a doublet, all scaled by the residue. At mid code it followed
+  the transistors, but away from mid code the four bottom plates swing by 4·vin (2.6 V for +0.65 V at
+  code 6) while the residue is only 0.2 V, and the output first moves the wrong way by up to 0.17 V at
+  tt. Its fit gave 17.0 mV at 5 ns, 1.18 mV at 10 ns and 0.33 mV at 20 ns at tt. A second form, which
+  let the DAC units switch a fitted skew after the input part and kicked the output through Cf, did no
+  better (19.4 mV at 5 ns), so it was dropped. The model now slews as tanh of the remaining error, as
+  the input pair steers its tail, and its doublet is excited by the bottom plates' swing (4·vin) as
+  well as by the residue. The fit weighs every sample by the agreement asked at its instant and adds
+  the instants that the rows read, from several starts, and keeps the fit whose worst instant is least.
+  At tt this gives 3.73, 0.48 and 0.11 mV at 5, 10 and 20 ns.
+- **The fitted doublet is not the slow tail.** At several corners the doublet's amplitude sits at its
+  ±50 % bound with a time constant near TAU, where it shapes the main settling like a second pole. The
+  slow tail of 0.1 to 0.2 mV seen after 12 ns stays below what these fits resolve, so ``doublet_pct``
+  and ``doublet_tau_ns`` must not be read as the booster doublet.

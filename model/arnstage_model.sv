@@ -2,22 +2,23 @@
 `timescale 1ns / 1ps
 
 module arnstage_model #(
-    parameter real VREF        = 0.8,     // reference of the ideal transfer (V)
-    parameter real GAIN_ERROR  = 0.0,     // static gain error, gain = 4 (1 - GAIN_ERROR)
-    parameter real DAC_ERROR   = 0.0,     // DAC step error, step = VREF (1 - DAC_ERROR)
-    parameter real OFFSET      = 0.0,     // residue offset (V)
-    parameter real TAU         = 1.7,     // linear settling time constant (ns)
-    parameter real SLEW        = 1.0,     // output slew rate (V/ns)
-    parameter real DELAY       = 0.0,     // start of the response after ph2 rises (ns)
-    parameter real DOUBLET     = 0.0,     // doublet amplitude, a fraction of the step
-    parameter real DOUBLET_TAU = 5.0,     // doublet time constant (ns)
-    parameter real OFFSET1     = 0.0,     // comparator offsets (V), t1 .. t6
-    parameter real OFFSET2     = 0.0,
-    parameter real OFFSET3     = 0.0,
-    parameter real OFFSET4     = 0.0,
-    parameter real OFFSET5     = 0.0,
-    parameter real OFFSET6     = 0.0,
-    parameter real STEP        = 0.01     // output update interval (ns)
+    parameter real VREF          = 0.8,    // reference of the ideal transfer (V)
+    parameter real GAIN_ERROR    = 0.0,    // static gain error, gain = 4 (1 - GAIN_ERROR)
+    parameter real DAC_ERROR     = 0.0,    // DAC step error, step = VREF (1 - DAC_ERROR)
+    parameter real OFFSET        = 0.0,    // residue offset (V)
+    parameter real TAU           = 1.7,    // linear settling time constant (ns)
+    parameter real SLEW          = 1.0,    // slew rate at a large error (V/ns)
+    parameter real DELAY         = 0.0,    // start of the response after ph2 rises (ns)
+    parameter real DOUBLET       = 0.0,    // doublet amplitude, a fraction of the step
+    parameter real DOUBLET_TAU   = 5.0,    // doublet time constant (ns)
+    parameter real DOUBLET_INPUT = 0.0,    // doublet amplitude excited by the input part, 4 vin (V/V)
+    parameter real OFFSET1       = 0.0,    // comparator offsets (V), t1 .. t6
+    parameter real OFFSET2       = 0.0,
+    parameter real OFFSET3       = 0.0,
+    parameter real OFFSET4       = 0.0,
+    parameter real OFFSET5       = 0.0,
+    parameter real OFFSET6       = 0.0,
+    parameter real STEP          = 0.01    // output update interval (ns)
 ) (
     input  logic       ph1,    // track, output short
     input  logic       ph1e,   // falling edge samples vin and latches the comparators
@@ -56,20 +57,26 @@ module arnstage_model #(
   endfunction
 
   // STEP RESPONSE
-  // Slews at SLEW until the remaining step is SLEW * TAU, then settles with TAU. The doublet adds
-  // a slow part of the step, DOUBLET * step * (exp(-t / DOUBLET_TAU) - exp(-t / TAU)).
-  function automatic real response(input real step, input real t);
-    real size, slew_end, main;
+  // The input pair steers its tail as tanh of its input, so de/dt = -SLEW tanh(e / (SLEW TAU)) for
+  // the remaining error e. It slews at SLEW for a large e, settles with TAU for a small one, and
+  // sinh(e / (SLEW TAU)) decays as exp(-t / TAU). The branches keep sinh within range.
+  function automatic real slewed(input real step, input real t);
+    real knee, x0, x;
+    knee = SLEW * TAU;
+    x0 = (step < 0.0 ? -step : step) / knee;
+    if (x0 - t / TAU > 30.0) x = x0 - t / TAU;
+    else if (x0 > 30.0) x = $asinh(0.5 * $exp(x0 - t / TAU));
+    else x = $asinh($sinh(x0) * $exp(-t / TAU));
+    return step - (step < 0.0 ? -knee : knee) * x;
+  endfunction
+
+  // The doublet takes (DOUBLET * step + DOUBLET_INPUT * 4 vin) * (exp(-t / DOUBLET_TAU) - exp(-t / TAU))
+  // off the step. Its second part follows the bottom plates' whole swing, which at codes away from
+  // mid is much larger than the residue.
+  function automatic real response(input real step, input real input_part, input real t);
     if (t <= 0.0) return 0.0;
-    size = step < 0.0 ? -step : step;
-    if (size <= SLEW * TAU) begin
-      main = step * (1.0 - $exp(-t / TAU));
-    end else begin
-      slew_end = (size - SLEW * TAU) / SLEW;
-      if (t < slew_end) main = (step < 0.0 ? -SLEW : SLEW) * t;
-      else main = step - (step < 0.0 ? -SLEW : SLEW) * TAU * $exp(-(t - slew_end) / TAU);
-    end
-    return main - DOUBLET * step * ($exp(-t / DOUBLET_TAU) - $exp(-t / TAU));
+    return slewed(step, t) - (DOUBLET * step + DOUBLET_INPUT * input_part)
+        * ($exp(-t / DOUBLET_TAU) - $exp(-t / TAU));
   endfunction
 
   // AMPLIFY
@@ -79,10 +86,15 @@ module arnstage_model #(
         + OFFSET;
     start = $realtime;
     while (ph2) begin
-      vres = response(target, $realtime - start - DELAY);
+      vres = response(target, 4.0 * sampled, $realtime - start - DELAY);
       #(STEP);
     end
   end
+
+  // HOLD
+  // The next stage samples on ph2 falling, which may land between two updates, so the held value
+  // is computed at that instant.
+  always @(negedge ph2) vres = response(target, 4.0 * sampled, $realtime - start - DELAY);
 
   // RESET
   always @(posedge ph1) vres = 0.0;

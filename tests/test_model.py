@@ -1,0 +1,181 @@
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from arnstage import model, stagemodel
+from arnstage.records import RecordError, read_record
+from arnstage.simulate import icarus
+
+from conftest import CASES, ROOT, pulse, write_record
+
+# Input and DAC level of each fitted cycle of benches/model_stage.sp
+CYCLES = [(0.025, 0), (-0.025, 0), (0.1, 0), (-0.1, 0), (0.2, 0), (-0.2, 0),
+          (0.65, 3), (-0.55, -3), (0.45, 2), (-0.35, -2), (0.3, 1), (-0.3, -1)]
+
+KNOWN = stagemodel.Parameters(GAIN_ERROR=0.0012, DAC_ERROR=0.0006, OFFSET=-0.4e-3, TAU=1.4, SLEW=0.55,
+                              DELAY=0.3, DOUBLET=0.004, DOUBLET_TAU=6.0, DOUBLET_INPUT=0.002)
+
+
+def steps_of(p, cycles=CYCLES):
+    t = np.arange(0.0, 20.0 + 0.025, 0.05)
+    return [stagemodel.Step(vin, level, t, stagemodel.waveform(vin, level, t, p)) for vin, level in cycles]
+
+
+# EQUATIONS
+def test_small_step_settles_exponentially():
+    p = replace(KNOWN, DOUBLET=0.0, DOUBLET_INPUT=0.0)
+    t = np.array([1.4, 2.8, 7.0])
+    step = 1e-4
+    assert stagemodel.response(step, 0.0, t, p) == pytest.approx(step * (1.0 - np.exp(-t / 1.4)), rel=1e-6)
+
+
+@pytest.mark.parametrize("step", [0.8, -0.8])
+def test_large_step_slews_at_slew_rate(step):
+    p = replace(KNOWN, DOUBLET=0.0, DOUBLET_INPUT=0.0)
+    early = stagemodel.response(step, 0.0, np.array([0.01, 0.02]), p)
+    slope = (early[1] - early[0]) / 0.01
+    assert slope == pytest.approx(np.sign(step) * 0.55 * np.tanh(0.8 / (0.55 * 1.4)), rel=2e-2)
+    assert stagemodel.response(step, 0.0, np.array([40.0]), p)[0] == pytest.approx(step, abs=1e-9)
+
+
+def test_target_signs():
+    p = stagemodel.Parameters(GAIN_ERROR=0.001, DAC_ERROR=0.002, OFFSET=1e-3)
+    assert stagemodel.target(0.65, 3, p) == pytest.approx(4 * 0.999 * (0.65 - 3 * 0.8 * 0.998 / 4) + 1e-3)
+    assert stagemodel.target(-0.65, -3, p) == pytest.approx(-4 * 0.999 * (0.65 - 3 * 0.8 * 0.998 / 4) + 1e-3)
+
+
+def test_nothing_before_the_delay():
+    assert stagemodel.waveform(0.2, 0, np.array([0.0, 0.29]), KNOWN) == pytest.approx([0.0, 0.0])
+
+
+# FIT
+def test_fit_returns_known_parameters():
+    fitted = stagemodel.fit(steps_of(KNOWN))
+    assert fitted.TAU == pytest.approx(1.4, rel=1e-3)
+    assert fitted.SLEW == pytest.approx(0.55, rel=1e-3)
+    assert fitted.DELAY == pytest.approx(0.3, abs=1e-3)
+    assert fitted.GAIN_ERROR == pytest.approx(0.0012, abs=2e-6)
+    assert fitted.DAC_ERROR == pytest.approx(0.0006, abs=2e-6)
+    assert fitted.OFFSET == pytest.approx(-0.4e-3, abs=1e-6)
+    t = np.array([5.0, 10.0, 20.0])
+    for vin, level in CYCLES:
+        assert stagemodel.waveform(vin, level, t, fitted) == pytest.approx(
+            stagemodel.waveform(vin, level, t, KNOWN), abs=2e-6)
+
+
+@pytest.mark.parametrize("tau, slew", [(1.4, 0.55), (2.8, 0.55), (1.4, 1.1)])
+def test_fit_tells_factors_of_two(tau, slew):
+    fitted = stagemodel.fit(steps_of(replace(KNOWN, TAU=tau, SLEW=slew)))
+    assert fitted.TAU == pytest.approx(tau, rel=1e-2)
+    assert fitted.SLEW == pytest.approx(slew, rel=1e-2)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_fit_keeps_signs(sign):
+    p = replace(KNOWN, GAIN_ERROR=sign * 0.001, DAC_ERROR=-sign * 0.0006, OFFSET=sign * 0.5e-3)
+    fitted = stagemodel.fit(steps_of(p))
+    assert fitted.GAIN_ERROR == pytest.approx(sign * 0.001, abs=2e-6)
+    assert fitted.DAC_ERROR == pytest.approx(-sign * 0.0006, abs=2e-6)
+    assert fitted.OFFSET == pytest.approx(sign * 0.5e-3, abs=1e-6)
+
+
+def test_fit_needs_several_dac_levels():
+    with pytest.raises(stagemodel.FitError):
+        stagemodel.fit(steps_of(KNOWN, CYCLES[:6]))
+
+
+def test_fit_refuses_non_finite_samples():
+    steps = steps_of(KNOWN)
+    steps[3].v[40] = np.nan
+    with pytest.raises(stagemodel.FitError):
+        stagemodel.fit(steps)
+
+
+# FIGURES
+def test_agreement_is_the_worst_magnitude_in_both_orders():
+    measured = np.zeros((3, 3))
+    modelled = np.array([[1e-3, -4e-4, 1e-5], [-3e-3, 2e-4, -2e-5], [2e-3, 1e-4, 3e-6]])
+    forward = model.agreement(measured, modelled)
+    backward = model.agreement(measured[::-1], modelled[::-1])
+    assert forward == backward
+    assert forward == pytest.approx({5.0: 3.0, 10.0: 0.4, 20.0: 0.02})
+
+
+# SV MODEL
+def test_sv_model_computes_the_python_equations(tmp_path):
+    phases = [(stagemodel.Step(vin, level, np.zeros(1), np.zeros(1)),
+               [level >= k for k in (1, 2, 3)], [level <= -k for k in (1, 2, 3)]) for vin, level in CYCLES]
+    modelled = model.model_steps(tmp_path, KNOWN.as_dict(), phases)
+    expected = np.array([stagemodel.waveform(vin, level, np.array(model.INSTANTS_NS), KNOWN)
+                         for vin, level in CYCLES])
+    assert modelled == pytest.approx(expected, abs=1e-7)
+
+
+def test_sv_model_without_its_input_fails(tmp_path):
+    with pytest.raises(model.SimulationError):
+        icarus("model_tb", model.model_sources(), tmp_path, {}, ["+steps=missing.txt"])
+
+
+# RECORDS
+def stage_record(path, p=KNOWN):
+    """Whole-stage record of the deck's cycles with the model's own residue and the standard phases."""
+    time = np.arange(0.0, 50e-9 * (len(CYCLES) + 1), 20e-12)
+    cycle = np.minimum((time // 50e-9).astype(int), len(CYCLES))
+    levels = np.array([0] + [level for _, level in CYCLES])[cycle]
+    vin = np.array([0.0] + [value for value, _ in CYCLES])[cycle]
+    since = (np.mod(time, 50e-9) - 25.5e-9) * 1e9
+    vout = np.zeros_like(time)
+    for k, (value, level) in enumerate(CYCLES, start=1):
+        here = cycle == k
+        vout[here] = stagemodel.waveform(value, level, since[here], p)
+    vout[since > 22.0] = 0.0
+    columns = {"time": time, "v(ph1e)": pulse(time, 0.0, 22e-9, 50e-9), "v(ph2)": pulse(time, 25.5e-9, 45.5e-9, 50e-9),
+               "v(vinp,vinn)": vin, "v(voutp,voutn)": vout}
+    for k in (1, 2, 3):
+        columns[f"v(up{k})"] = np.where(levels >= k, 1.8, 0.0)
+    for k in (1, 2, 3):
+        columns[f"v(dn{k})"] = np.where(levels <= -k, 1.8, 0.0)
+    write_record(path, columns)
+
+
+def test_amplify_phases_read_inputs_levels_and_residues(tmp_path):
+    stage_record(tmp_path / "model_stage.dat")
+    phases = model.amplify_phases(read_record(tmp_path / "model_stage.dat", model.STAGE_VECTORS))
+    assert [(round(step.vin, 6), step.level) for step, _, _ in phases] == CYCLES
+    for (step, _, _), (vin, level) in zip(phases, CYCLES):
+        assert np.interp(10.0, step.t, step.v) == pytest.approx(
+            stagemodel.waveform(vin, level, np.array([10.0]), KNOWN)[0], abs=2e-4)
+
+
+def test_a_unit_selected_both_ways_fails(tmp_path):
+    stage_record(tmp_path / "model_stage.dat")
+    columns = read_record(tmp_path / "model_stage.dat", model.STAGE_VECTORS)
+    columns["v(dn1)"] = columns["v(up1)"].copy()
+    with pytest.raises(model.measure.MeasureError):
+        model.amplify_phases(columns)
+
+
+def test_garbled_stage_record_fails(tmp_path):
+    shutil.copy(CASES / "garbled_model_stage.dat", tmp_path / "model_stage.dat")
+    with pytest.raises(RecordError):
+        read_record(tmp_path / "model_stage.dat", model.STAGE_VECTORS)
+
+
+def test_missing_comparator_record_fails(tmp_path):
+    stage_record(tmp_path / "model_stage.dat")
+    with pytest.raises(RecordError):
+        model.evaluate(tmp_path, tmp_path / "model_stage.dat", tmp_path / "model_comp.dat")
+
+
+def test_bench_outside_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(ROOT)
+    result = subprocess.run([sys.executable, "-m", "arnstage.model"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+    assert " = " not in result.stdout

@@ -120,6 +120,7 @@ each net in `signoff extract signoff/ota.toml`, is small against the leaves' own
 |---|---|---|
 | The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
+| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (56 mV at tt) |
 
 ## Run time
 
@@ -181,6 +182,7 @@ installed from `requirements.txt` by the commands below.
 | `make check` | Tests: pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | Draws the OTA leaves, the bias and the top cell into `build/layout/` (both commands above run it) |
 | `make layout-plot` | Redraws `doc/ota_layout.png` from the built top cell, with KLayout's Python module |
+| `make linearity` | Outside CI: the `model` bench at each corner (`MODEL_CORNERS=tt,ss_hot` for fewer), then an 8192-point spectrum and a 10-bit code-density ramp on the model with each corner's fitted parameters, written to `doc/linearity.rst` |
 | `make crossings` | Outside CI: each block's shortest bench at the crossed corners `ss_cold_low` and `ff_hot_high`, written to `doc/crossings.rst` (`RAMP=1` adds the ramp at two input common modes) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
@@ -193,6 +195,7 @@ failing item is listed in `signoff/pending`, which CI prints.
 | `spice/` | One hand-written subcircuit a block or leaf cell, the OTA parent `ota.spice` and the stage parent `arnstage.spice` |
 | `layout/` | One Magic Tcl script a drawn cell, and the layout plot |
 | `rtl/` | The encoder and its d_cosim wrapper |
+| `model/` | The real-number model of the stage and its two Icarus testbenches |
 | `benches/` | ngspice decks, one a figure group, and shared pieces in `benches/lib/` |
 | `arnstage/` | Measurements on the records that the decks write, and the ramp plot |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
