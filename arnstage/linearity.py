@@ -26,7 +26,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 SPECTRUM_POINTS = 8192
 SPECTRUM_CYCLES = 1021
-RAMP_POINTS = 32768
+RAMP_POINTS = 65536
 RAMP_SPAN = 0.802
 
 FIGURE_LINE = re.compile(r"^model (?P<corner>\S+): (?P<figures>[\w.]+=\S+(?:, [\w.]+=\S+)*)$")
@@ -72,7 +72,9 @@ def printed_figures(run):
                 try:
                     figures[name] = float(value)
                 except ValueError:
-                    raise LinearityError(f"{run['corner']}: figure {name} reads '{value}'") from None
+                    figures[name] = np.nan
+                if not np.isfinite(figures[name]):
+                    raise LinearityError(f"{run['corner']}: figure {name} reads '{value}'")
             return figures
     raise LinearityError(f"{run['corner']}: signoff printed no figures of the model bench")
 
@@ -141,7 +143,7 @@ def plots(results):
                    fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(SPECTRUM_PLOT, dpi=80)
+    figure.savefig(SPECTRUM_PLOT, dpi=70)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2))
     codes = np.arange(1, 1023)
@@ -155,7 +157,7 @@ def plots(results):
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(DNL_PLOT, dpi=80)
+    figure.savefig(DNL_PLOT, dpi=70)
 
 
 # DOCUMENT
@@ -169,8 +171,8 @@ def git(*arguments):
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     return "\n".join(lines + [rule])
 
 
@@ -185,9 +187,10 @@ def document(results, commit):
         "",
         "The real-number model of the stage (``model/arnstage_model.sv``) takes the parameters that the",
         "``model`` bench fitted to the transistors at each corner, and runs two records that are too long",
-        "for CI behind an ideal 8-bit back end: a coherent full-scale sine of "
-        f"{SPECTRUM_POINTS} points ({SPECTRUM_CYCLES} cycles, {model.SINE_AMPLITUDE:g} V) and a slow ramp of "
-        f"{RAMP_POINTS} points over ±{RAMP_SPAN:g} V for code density at 10 bits.",
+        "for CI behind an ideal 8-bit back end. One is a coherent full-scale sine of",
+        f"{SPECTRUM_POINTS} points ({SPECTRUM_CYCLES} cycles, {model.SINE_AMPLITUDE:g} V), the other a slow ramp of "
+        f"{RAMP_POINTS} points over ±{RAMP_SPAN:g} V",
+        "for code density at 10 bits.",
         "The output word is (code − 3)·VREF/4 plus a quarter of the quantised residue.",
         "The DNL and INL leave out the two end codes, and the INL is taken against the line through its ends.",
         "",

@@ -9,7 +9,8 @@ rclkc clkc_s clkc 100
 
 * INPUT RAMP
 * vin_diff rises 1 mV a period from 0.484 V, a 32 mV span around the threshold that holds the
-* nominal offset of every corner with room to spare. The model needs no finer step than 1 mV.
+* nominal offset of every corner with room to spare. At tt it gave -2.75 mV, where the 0.5 mV
+* steps of benches/comp.sp give -2.72 mV.
 vinp_src inp_s 0 pwl(0 1.042 1.6u 1.058)
 rinp inp_s inp 50
 vinn_src inn_s 0 pwl(0 0.558 1.6u 0.542)

@@ -63,6 +63,8 @@ ct6 t6 0 5f
 .control
 set num_threads=1
 save v(ph1e) v(ph2) v(vinp) v(vinn) v(voutp) v(voutn) v(up1) v(up2) v(up3) v(dn1) v(dn2) v(dn3)
+* A 200 ps step read every step within 0.14, 0.014 and 0.05 mV of a 50 ps step at 5, 10 and 20 ns,
+* at tt. reltol 1e-3 moved the 20 ns values by 0.43 mV, so the bench keeps 1e-4.
 tran 200p 650n
 set wr_singlescale
 set wr_vecnames

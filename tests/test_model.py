@@ -7,7 +7,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from arnstage import model, stagemodel
+from arnstage import linearity, model, stagemodel
 from arnstage.records import RecordError, read_record
 from arnstage.simulate import icarus
 
@@ -179,3 +179,28 @@ def test_bench_outside_signoff_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
     assert " = " not in result.stdout
+
+
+# LINEARITY INPUTS
+PRINTED = ("model tt: agreement_mv=0.1068, agreement5_mv=3.729, agreement10_mv=0.4789, sndr_db=61.56, "
+           "gain_error_pct=0.12, dac_error_pct=0.06, offset_mv=-0.4, tau_ns=1.4, slew_v_per_ns=0.55, "
+           "delay_ns=0.3, doublet_pct=0.4, doublet_tau_ns=6, doublet_input_pct=0.2, comp_offset_mv=-2.749")
+
+
+def test_parameters_from_printed_figures():
+    figures = linearity.printed_figures({"corner": "tt", "output": "== run\n" + PRINTED + "\nrow ...\n"})
+    parameters = linearity.fitted(figures)
+    expected = model.sv_parameters(KNOWN, -2.749e-3)
+    assert parameters == pytest.approx(expected, rel=1e-9, abs=1e-15)
+
+
+def test_figures_of_another_corner_are_not_taken():
+    with pytest.raises(linearity.LinearityError):
+        linearity.printed_figures({"corner": "ss_hot", "output": PRINTED})
+
+
+@pytest.mark.parametrize("broken", [PRINTED.replace("tau_ns=1.4, ", ""), PRINTED.replace("1.4", "nan?"),
+                                    PRINTED.replace("1.4", "nan")])
+def test_missing_or_garbled_parameter_fails(broken):
+    with pytest.raises(linearity.LinearityError):
+        linearity.fitted(linearity.printed_figures({"corner": "tt", "output": broken}))
