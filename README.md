@@ -173,7 +173,7 @@ built yet. Each of these, and every other open item, is a row of `signoff/pendin
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
-Icarus Verilog 13, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, matplotlib and pytest is
+Icarus Verilog 13, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, scipy, matplotlib and pytest is
 installed from `requirements.txt` by the commands below.
 
 | Command | What it does |
