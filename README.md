@@ -120,7 +120,7 @@ each net in `signoff extract signoff/ota.toml`, is small against the leaves' own
 |---|---|---|
 | The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
-| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (56 mV at tt) |
+| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (52.5 mV at tt) |
 
 ## Run time
 
@@ -166,9 +166,10 @@ Every binding transistor row is met at the five corners, with the OTA leaves and
 drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossings run outside CI
 (`doc/crossings.rst`), `ota_dc` and `booster` find no operating point at ss, −40 °C, 1.62 V with low
 resistors and capacitors, which is listed. The whole CI run is about 215 CPU-minutes, above the budget
-of 200. The real-number model, the encoder's own bench and
-its OpenROAD flow, the datasheet, the planted fault that moves a model figure and the logic fault are not
-built yet. Each of these, and every other open item, is a row of `signoff/pending`.
+of 200. The real-number model and its `model` bench are built and meet their four rows at the five
+corners in `signoff sim` runs (`doc/linearity.rst`), and so does the planted fault that moves a model
+figure, which was run at tt. The encoder's own bench and its OpenROAD flow, the datasheet and the logic
+fault are not built yet. Each of these, and every other open item, is a row of `signoff/pending`.
 
 ## Running it
 
