@@ -167,8 +167,8 @@ drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossin
 (`doc/crossings.rst`), `ota_dc` and `booster` find no operating point at ss, −40 °C, 1.62 V with low
 resistors and capacitors, which is listed. The whole CI run is about 215 CPU-minutes, above the budget
 of 200. The real-number model and its `model` bench are built and meet their four rows at the five
-corners in `signoff sim` runs (`doc/linearity.rst`), and so does the planted fault that moves a model
-figure, which was run at tt. The encoder's own bench and its OpenROAD flow, the datasheet and the logic
+corners in `signoff sim` runs (`doc/linearity.rst`). The planted fault that moves a model figure is
+built too, and a run of it at tt failed `model_agreement`. The encoder's own bench and its OpenROAD flow, the datasheet and the logic
 fault are not built yet. Each of these, and every other open item, is a row of `signoff/pending`.
 
 ## Running it
