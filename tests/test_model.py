@@ -9,7 +9,7 @@ import pytest
 
 from arnstage import linearity, model, stagemodel
 from arnstage.records import RecordError, read_record
-from arnstage.simulate import icarus
+from arnstage.simulate import SimulationError, icarus, ngspice
 
 from conftest import CASES, ROOT, pulse, write_record
 
@@ -204,3 +204,45 @@ def test_figures_of_another_corner_are_not_taken():
 def test_missing_or_garbled_parameter_fails(broken):
     with pytest.raises(linearity.LinearityError):
         linearity.fitted(linearity.printed_figures({"corner": "tt", "output": broken}))
+
+
+# SIMULATION
+def tiny_deck(folder, body):
+    deck = folder / "benches" / "tiny.sp"
+    deck.parent.mkdir()
+    (folder / "benches" / "lib.inc").write_text("vsource a 0 1\n")
+    deck.write_text("tiny\n.include lib.inc\n" + body + "\n.end\n")
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    run = folder / "run"
+    run.mkdir()
+    return deck, run
+
+
+def test_deck_runs_with_header_cells_and_its_own_includes(tmp_path):
+    deck, run = tiny_deck(tmp_path, "rload a 0 1k\n.control\ntran 1n 10n\nset wr_singlescale\n"
+                                    "set wr_vecnames\nwrdata tiny.dat v(a)\n.endc")
+    record = ngspice(deck, run, tmp_path / "header.spice", tmp_path / "cells.spice", "tiny.dat")
+    assert read_record(record, ["v(a)"])["v(a)"] == pytest.approx(1.0)
+    lines = (run / "tiny.sp").read_text().splitlines()
+    assert lines[1:4] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}",
+                          f".include {tmp_path / 'benches' / 'lib.inc'}"]
+
+
+def test_failed_simulation_fails(tmp_path):
+    deck, run = tiny_deck(tmp_path, "xmissing a 0 no_such_cell\n.control\ntran 1n 10n\n"
+                                    "wrdata tiny.dat v(a)\n.endc")
+    with pytest.raises(SimulationError):
+        ngspice(deck, run, tmp_path / "header.spice", tmp_path / "cells.spice", "tiny.dat")
+
+
+def test_deck_that_writes_no_record_fails(tmp_path):
+    deck, run = tiny_deck(tmp_path, "rload a 0 1k\n.control\ntran 1n 10n\n.endc")
+    with pytest.raises(SimulationError):
+        ngspice(deck, run, tmp_path / "header.spice", tmp_path / "cells.spice", "tiny.dat")
+
+
+def test_missing_include_fails(tmp_path):
+    deck, run = tiny_deck(tmp_path, ".include nowhere.inc")
+    with pytest.raises(SimulationError):
+        ngspice(deck, run, tmp_path / "header.spice", tmp_path / "cells.spice", "tiny.dat")
