@@ -35,9 +35,7 @@ class Parameters:
         return asdict(self)
 
 
-NAMES = [field.name for field in fields(Parameters)]
-
-# Loose physical bounds, in the order of NAMES
+# Loose physical bounds, in the order of the fields above
 LOWER = np.array([-1.0, -1.0, -0.5, 0.05, 0.01, -2.0, -0.5, 0.05, -0.5])
 UPPER = np.array([1.0, 1.0, 0.5, 50.0, 50.0, 5.0, 0.5, 200.0, 0.5])
 
