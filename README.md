@@ -121,6 +121,7 @@ each net in `signoff extract signoff/ota.toml`, is small against the leaves' own
 | The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
 | The encoder's reset word written as the mid code (3) in place of its thermometer word | `tests/faults/encoder_reset_code.patch` | `logic_bench` (24 failures) |
+| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (52.5 mV at tt) |
 
 The logic fault's figure comes from `signoff sim signoff/arnstage.toml logic --corner tt` on a copy of
 commit f7f0f5a with the patch applied. The whole `faults` check was not run for it, because `--only`
@@ -208,14 +209,15 @@ Every binding transistor row is met at the five corners, with the OTA leaves and
 drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossings run outside CI
 (`doc/crossings.rst`), `ota_dc` and `booster` find no operating point at ss, −40 °C, 1.62 V with low
 resistors and capacitors, which is listed. The whole CI run is about 215 CPU-minutes, above the budget
-of 200. The encoder's self-checking bench, its reset test and the logic fault are in place. The
-real-number model, the encoder's OpenROAD flow, the datasheet and the planted fault that moves a model
-figure are not built yet. Each of these, and every other open item, is a row of `signoff/pending`.
+of 200. The real-number model with its `model` bench (`doc/linearity.rst` for the long records),
+the encoder's self-checking bench and reset test, and the model and logic faults are in place.
+The encoder's OpenROAD flow and the datasheet are not built yet. Each of these, and every other
+open item, is a row of `signoff/pending`.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
-Icarus Verilog 13, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, matplotlib and pytest is
+Icarus Verilog 13, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, scipy, matplotlib and pytest is
 installed from `requirements.txt` by the commands below.
 
 | Command | What it does |
@@ -225,6 +227,7 @@ installed from `requirements.txt` by the commands below.
 | `make layout` | Draws the OTA leaves, the bias and the top cell into `build/layout/` (both commands above run it) |
 | `make layout-plot` | Redraws `doc/ota_layout.png` from the built top cell, with KLayout's Python module |
 | `make logic-bench` | The encoder's self-checking bench around the model and its reset test, in Icarus |
+| `make linearity` | Outside CI: the `model` bench at each corner (`MODEL_CORNERS=tt,ss_hot` for fewer), then an 8192-point spectrum and a 10-bit code-density ramp on the model with each corner's fitted parameters, written to `doc/linearity.rst` |
 | `make crossings` | Outside CI: each block's shortest bench at the crossed corners `ss_cold_low` and `ff_hot_high`, written to `doc/crossings.rst` (`RAMP=1` adds the ramp at two input common modes) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
@@ -237,6 +240,7 @@ failing item is listed in `signoff/pending`, which CI prints.
 | `spice/` | One hand-written subcircuit a block or leaf cell, the OTA parent `ota.spice` and the stage parent `arnstage.spice` |
 | `layout/` | One Magic Tcl script a drawn cell, and the layout plot |
 | `rtl/` | The encoder and its d_cosim wrapper |
+| `model/` | The real-number model of the stage and its two Icarus testbenches |
 | `benches/` | ngspice decks, one a figure group, shared pieces in `benches/lib/`, and the encoder's testbenches in `benches/logic/` |
 | `arnstage/` | Measurements on the records that the decks write, and the ramp plot |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
