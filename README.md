@@ -179,37 +179,39 @@ CI, at the corners named.
 | `comp` | 50 ps | a 61 mV input span in place of 121 mV gave the same offset, at tt |
 | `startup` | 1 ns, reltol 1e-3 | start-up time within one 50 ns cycle and final CM error within 1.6 mV of reltol 1e-4, at tt, −40 and 85 °C |
 
-The clean-clone CI run took 30 minutes on 8 cores. The table gives the time of each bench's runs in it,
-each run one ngspice process on one core, read from the run folders. Four simulations of the corner
-crossings ran beside it at low priority, so these times are somewhat high.
+The clean-clone CI run of commit 506fe81 took 29 minutes on 8 cores and 162 CPU-minutes in all
+(user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), within the budget of
+200. The table gives the wall time of each bench's runs in it, each run one ngspice process on one core,
+read from the run folders. Up to three simulations of other work ran beside it, so these times add up to
+more than the CPU time.
 
-| Bench | Runs | CPU-minutes | Longest run (min) |
+| Bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|
-| `ramp` | 5 | 85.8 | 17.8 |
-| `gain` | 25 | 48.3 | 2.4 |
-| `startup` | 10 | 30.1 | 3.8 |
-| `comp` | 30 | 16.5 | 0.6 |
-| `power` | 1 | 8.4 | 8.4 |
-| `loop` | 5 | 7.6 | 2.5 |
-| `ota_dc` | 5 | 4.3 | 1.8 |
-| `settle` | 5 | 4.0 | 0.9 |
-| `booster` | 5 | 3.0 | 0.9 |
-| `sine` | 1 | 3.0 | 3.0 |
-| `noise` | 5 | 2.1 | 0.7 |
-| `cmloop` | 5 | 0.8 | 0.2 |
-| All | 102 | 213.8 | |
+| `ramp` | 5 | 69.2 | 14.5 |
+| `gain` | 25 | 47.9 | 2.4 |
+| `comp` | 30 | 24.6 | 0.9 |
+| `startup` | 10 | 18.7 | 2.3 |
+| `settle` | 5 | 6.3 | 1.4 |
+| `loop` | 5 | 6.0 | 2.1 |
+| `ota_dc` | 5 | 6.0 | 2.3 |
+| `power` | 1 | 4.6 | 4.6 |
+| `sine` | 1 | 3.5 | 3.5 |
+| `booster` | 5 | 2.8 | 1.0 |
+| `noise` | 5 | 2.6 | 0.6 |
+| `cmloop` | 5 | 1.0 | 0.4 |
+| All | 102 | 193.3 | |
 
-The planted circuit fault added about a minute of wall time and `signoff/ota.toml` under half a minute.
-The whole run is about 215 CPU-minutes, above the project's budget of 200, mostly in the five ramps. At two
-runs at a time, as on a two-core machine, that comes to about 110 minutes, an estimate from these times.
+The planted circuit fault took under two minutes of wall time and `signoff/ota.toml` under half a minute.
+At two runs at a time, as on a two-core machine, the run comes to about 85 minutes, an estimate from the
+CPU time.
 
 ## Status
 
 Every binding transistor row is met at the five corners, with the OTA leaves and bias extracted, and the
 drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossings run outside CI
 (`doc/crossings.rst`), `ota_dc` and `booster` find no operating point at ss, −40 °C, 1.62 V with low
-resistors and capacitors, which is listed. The whole CI run is about 215 CPU-minutes, above the budget
-of 200. The real-number model with its `model` bench (`doc/linearity.rst` for the long records),
+resistors and capacitors, which is listed. The whole CI run of 506fe81 took
+162 CPU-minutes, within the budget of 200. The real-number model with its `model` bench (`doc/linearity.rst` for the long records),
 the encoder's self-checking bench and reset test, and the model and logic faults are in place.
 The encoder's OpenROAD flow and the datasheet are not built yet. Each of these, and every other
 open item, is a row of `signoff/pending`.
