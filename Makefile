@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 JOBS ?= 1
 
-.PHONY: all deps layout layout-plot ramp test check crossings clean
+.PHONY: all deps layout layout-plot ramp test check crossings flow driver-timing clean
 
 all: build/encoder.vvp layout
 
@@ -58,6 +58,21 @@ check: test build/encoder.vvp layout
 # about an hour and a half more.
 crossings: build/encoder.vvp layout
 	$(PYTHON) -m arnstage.crossings --jobs $(JOBS) $(if $(filter 1,$(RAMP)),--ramp)
+
+# FLOW
+# The encoder through the stock OpenROAD flow, then the slack and violations of the routed block
+flow:
+	flow/run.sh
+
+# Outside CI: the drivers' delays and loads that flow/encoder.sdc takes, from the whole stage at ss_hot.
+# The deck is no sign-off bench, so it runs from a configuration that adds it to the stage's own.
+DRIVER_TIMING := build/driver_timing
+
+driver-timing: build/encoder.vvp layout
+	@mkdir -p $(DRIVER_TIMING)
+	printf 'include = "signoff/arnstage.toml"\n\n[[bench]]\nname = "driver_timing"\ndeck = "flow/driver_timing.sp"\n' \
+	  >$(DRIVER_TIMING)/arnstage.toml
+	signoff sim $(DRIVER_TIMING)/arnstage.toml driver_timing --corner ss_hot --out $(DRIVER_TIMING)/run -j 1
 
 clean:
 	rm -rf build

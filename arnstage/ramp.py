@@ -6,9 +6,10 @@ from . import measure
 from .post import run
 
 PH1E, PH2, VIN, VOUT = "v(ph1e)", "v(ph2)", "v(vinp,vinn)", "v(voutp,voutn)"
+LATE = "v(xstage.xdrivers.ph2late)"
 CODE = ["v(code2)", "v(code1)", "v(code0)"]
 SELECT = ["v(up1)", "v(up2)", "v(up3)", "v(dn1)", "v(dn2)", "v(dn3)"]
-VECTORS = [PH1E, PH2, VIN, VOUT] + CODE + SELECT
+VECTORS = [PH1E, PH2, LATE, VIN, VOUT] + CODE + SELECT
 
 
 def transfer(columns, lag=0.0):
@@ -39,9 +40,15 @@ def fitted_lag(columns):
 
 
 def select_margin(columns):
-    """Least time from the last DAC-select change to the ph2 edge that uses it."""
+    """Least time from the last DAC-select change to the ph2late edge that gates it in.
+
+    The encoder may answer after ph2, because the drivers gate the select with ph2late. Each edge
+    takes the changes since the previous ph2late fall, so a change while ph2late is high gives a
+    negative margin.
+    """
     time = columns["time"]
-    rises = measure.crossings(time, columns[PH2], rising=True)
+    rises = measure.crossings(time, columns[LATE], rising=True)
+    falls = measure.crossings(time, columns[LATE], rising=False)
     changes = np.sort(np.concatenate([
         measure.crossings(time, columns[name], rising=edge)
         for name in SELECT for edge in (True, False)
@@ -50,12 +57,16 @@ def select_margin(columns):
     if changes.size == 0:
         raise measure.MeasureError("the DAC select never changes")
     margins = []
+    opened = time[0]
     for rise in rises:
-        before = changes[(changes < rise) & (changes > rise - 25e-9)]
-        if before.size:
-            margins.append(rise - before[-1])
+        later = falls[falls > rise]
+        closed = later[0] if later.size else time[-1]
+        window = changes[(changes > opened) & (changes <= closed)]
+        if window.size:
+            margins.append(rise - window[-1])
+        opened = closed
     if not margins:
-        raise measure.MeasureError("no DAC-select change ahead of a ph2 edge")
+        raise measure.MeasureError("no DAC-select change ahead of a ph2late edge")
     return min(margins)
 
 

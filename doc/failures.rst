@@ -107,3 +107,22 @@ Five corners and the drawn OTA
   from tt did not help the booster bench. The transient benches (``settle``, ``startup``) work at the same
   corner, and so does ``cmloop``, whose operating point is found. The cause is not found yet, and the case
   is listed in ``signoff/pending``.
+
+Encoder and flow
+----------------
+
+- **DAC select 0.84 ns late at the slow corner.** The select was decoded behind the decision flops, so
+  after routing it reached its pins 2.52 ns after ``clk``: 0.46 ns of clock tree, 1.17 ns for a set flop,
+  then the decode and a port buffer. ph2late allows 1.685 ns. The select is now decoded ahead of its own
+  flops, and the ports carry no buffer, each of which cost about 0.3 ns. The routed select then arrives
+  1.53 ns after ``clk``, and the decode in front of the flops still leaves 0.28 ns of setup slack.
+- **code 4 ns outside the select window.** The bubble-tolerant count is a chain of full adders and
+  reached its pins 5.7 ns after ``clk`` at the slow corner. code drives nothing in the stage, so it is
+  held to the instant at which the residue is taken, ph2 falling.
+- **Select margin lost with the routed delay.** ``ramp`` measured the margin of the select against ph2,
+  and with the routed delay in d_cosim the select changes about 0.01 ns after ph2 at tt, which left it
+  with no margin to report. The drivers gate the select with ph2late, so the margin is now read against
+  ph2late, and a change while ph2late is high counts as negative.
+- **Drivers' delays read on a wrong first decision.** The comparators hold no tap sample before the first
+  ph2, so the first decision of a run is not the input's, and the mid select never switched where the
+  timing deck expected it. ``flow/driver_timing.sp`` now keeps its first cycle as a warm-up.

@@ -31,10 +31,17 @@ module encoder (
 
   // DAC SELECT
   // Unit i takes t_i + t_(i+3) - 1, so the three units subtract exactly (code - 3) * Vref.
-  always_comb begin
-    for (int i = 0; i < 3; i++) begin
-      up[i] = therm_q[i] & therm_q[i+3];
-      dn[i] = ~therm_q[i] & ~therm_q[i+3];
+  // The select is decoded ahead of its own flops, because the drivers gate it 1.5 ns after clk and
+  // a gate behind the flops does not fit in that window at the slow corner. Its reset is mid code.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      up <= '0;
+      dn <= '0;
+    end else begin
+      for (int i = 0; i < 3; i++) begin
+        up[i] <= therm[i] & therm[i+3];
+        dn[i] <= ~therm[i] & ~therm[i+3];
+      end
     end
   end
 

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 import pytest
 
+from arnstage import measure, ramp
 from conftest import CASES, ROOT, post, pulse, write_record
 
 
@@ -101,6 +102,7 @@ def test_ramp_uses_the_registered_code(tmp_path):
         "time": time,
         "v(ph1e)": pulse(time, 0.0, 22e-9, period),
         "v(ph2)": pulse(time, 25.5e-9, 45.5e-9, period),
+        "v(xstage.xdrivers.ph2late)": pulse(time, 25.8e-9, 45.8e-9, period),
         "v(vinp,vinn)": vin,
         "v(voutp,voutn)": vout,
     }
@@ -114,8 +116,37 @@ def test_ramp_uses_the_registered_code(tmp_path):
     assert code == 0, message
     assert figures["residue_error_mv"] == pytest.approx(2.0, abs=1e-3)
     assert figures["code_misses"] == 0
-    assert figures["select_margin_ns"] == pytest.approx(1.3, abs=0.01)
+    assert figures["select_margin_ns"] == pytest.approx(1.6, abs=0.01)
     assert figures["residue_peak_mv"] <= 800.0 + 1e-6
+
+
+def select_columns(changes, period=50e-9, count=4):
+    """ph2late and one select line that changes at CHANGES[k] in cycle k (times in the cycle)."""
+    time = np.arange(0.0, count * period, 10e-12)
+    select = np.zeros_like(time)
+    for cycle, change in enumerate(changes):
+        level = 1.8 * (cycle % 2 == 0)
+        select = np.where(time >= cycle * period + change, level, select)
+    columns = {"time": time, "v(xstage.xdrivers.ph2late)": pulse(time, 25.8e-9, 45.8e-9, period)}
+    for name in ("v(up1)", "v(up2)", "v(up3)", "v(dn1)", "v(dn2)", "v(dn3)"):
+        columns[name] = select if name == "v(up2)" else np.zeros_like(time)
+    return columns
+
+
+@pytest.mark.parametrize("changes", [(24.2e-9, 25.0e-9, 24.2e-9), (25.0e-9, 24.2e-9, 24.2e-9)])
+def test_select_margin_is_the_least_in_either_order(changes):
+    assert ramp.select_margin(select_columns(changes)) == pytest.approx(0.8e-9, abs=0.02e-9)
+
+
+def test_select_change_after_ph2late_is_a_negative_margin():
+    assert ramp.select_margin(select_columns((24.2e-9, 26.1e-9, 24.2e-9))) == pytest.approx(-0.3e-9, abs=0.02e-9)
+
+
+def test_select_margin_without_ph2late_edges_fails():
+    columns = select_columns((24.2e-9, 24.2e-9))
+    columns["v(xstage.xdrivers.ph2late)"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError):
+        ramp.select_margin(columns)
 
 
 def sine_record(folder, lag, name="sine.dat"):
@@ -131,6 +162,7 @@ def sine_record(folder, lag, name="sine.dat"):
         "time": time,
         "v(ph1e)": pulse(time, 0.0, 22e-9, period),
         "v(ph2)": pulse(time, 25.5e-9, 45.5e-9, period),
+        "v(xstage.xdrivers.ph2late)": pulse(time, 25.8e-9, 45.8e-9, period),
         "v(vinp,vinn)": vin,
         "v(voutp,voutn)": 4.0 * sampled - (code - 3) * 0.8,
     }

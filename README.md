@@ -114,6 +114,43 @@ each net in `signoff extract signoff/ota.toml`, is small against the leaves' own
 
 ![The drawn OTA](doc/ota_layout.png)
 
+## Encoder
+
+The encoder registers the six decisions on the rising edge of `clk` and counts them into `code`. The DAC
+select is decoded from the decisions ahead of its own six flops, so `up` and `dn` leave the block
+straight from flops. `make flow` takes the encoder through the stock OpenROAD flow on sky130hd with the
+slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty corners and no port buffers, and
+`flow/timing.tcl` then times the routed block with its extracted parasitics and a 5 % derate (early
+0.95, late 1.05). The extraction uses the platform's one set of RC rules at both corners.
+
+The constraints in `flow/encoder.sdc` follow the stage's timing, with the drivers' figures from
+`make driver-timing` (the whole stage at ss_hot, deck `flow/driver_timing.sp`):
+
+| Port | Constraint | Origin |
+|---|---|---|
+| `clk` | 50 ns period, 0.1 ns edges | phases with 100 ps edges |
+| `therm` | valid 0.5 ns before `clk`, held until 48 ns after it, 0.252 ns edges (20 to 80 %) | comparators latch when ph1e falls, 2.0 ns before `clk`; t3's edge on a 20 fF route |
+| `up`, `dn` | valid 1.685 ns after `clk` | ph2 at 1.5 ns, ph2late 0.298 ns behind it, mid-select NOR 0.113 ns |
+| `code` | valid 21.5 ns after `clk` | drives nothing in the stage, and is taken with the residue when ph2 falls |
+| `rst_n` | released 36 ns after `clk` | released 10 ns into the cycle in the transistor runs |
+| every output | 40.6 fF load | drivers' gates and a 100 µm route, from the charge into `up1` |
+
+The figures below come from `signoff sim signoff/arnstage.toml flow --corner tt`, which ran the flow in
+1.8 minutes on one core.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow and fast corners (ns) | 0.156 | ≥ 0 |
+| Worst hold slack, slow and fast corners (ns) | 0.465 | ≥ 0 |
+| Routing DRC and antenna violations | 0 | 0 |
+| Clock to `up` and `dn` at the slow corner (ns) | 1.529 | |
+| Standard-cell area (µm²), 12 flops in a 50 × 50 µm block | 528 | |
+
+The worst setup path runs from the `up[1]` flop to its pin. The transistor runs model the routed delay in
+d_cosim: its delay of 1.36 ns and the 0.17 ns that the bridges and the 100 Ω outputs add give 1.534 ns
+from `clk` to `up1` in `make driver-timing`, where the later mid select settles 0.153 ns before ph2late
+rises at ss_hot.
+
 ## Planted faults
 
 | Fault | Patch | Caught by |
@@ -165,14 +202,15 @@ Every binding transistor row is met at the five corners, with the OTA leaves and
 drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossings run outside CI
 (`doc/crossings.rst`), `ota_dc` and `booster` find no operating point at ss, −40 °C, 1.62 V with low
 resistors and capacitors, which is listed. The whole CI run is about 215 CPU-minutes, above the budget
-of 200. The real-number model, the encoder's own bench and
-its OpenROAD flow, the datasheet, the planted fault that moves a model figure and the logic fault are not
-built yet. Each of these, and every other open item, is a row of `signoff/pending`.
+of 200. The encoder passes the stock OpenROAD flow with positive slack at both corners and no routing
+violation. The real-number model, the encoder's own bench, the datasheet, the planted fault that moves a
+model figure and the logic fault are not built yet. Each of these, and every other open item, is a row of `signoff/pending`.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
-Icarus Verilog 13, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, matplotlib and pytest is
+Icarus Verilog 13, Magic, Netgen, the OpenROAD flow scripts under `$FLOW_HOME` (with OpenROAD, Yosys and
+KLayout) and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, matplotlib and pytest is
 installed from `requirements.txt` by the commands below.
 
 | Command | What it does |
@@ -181,6 +219,8 @@ installed from `requirements.txt` by the commands below.
 | `make check` | Tests: pytest on the measurements, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | Draws the OTA leaves, the bias and the top cell into `build/layout/` (both commands above run it) |
 | `make layout-plot` | Redraws `doc/ota_layout.png` from the built top cell, with KLayout's Python module |
+| `make flow` | The encoder through the stock OpenROAD flow into `build/flow/`, then its routed slack and violations (the `flow` bench) |
+| `make driver-timing` | Outside CI: the drivers' delays, the select load and the decision edges that `flow/encoder.sdc` takes, from the whole stage at ss_hot |
 | `make crossings` | Outside CI: each block's shortest bench at the crossed corners `ss_cold_low` and `ff_hot_high`, written to `doc/crossings.rst` (`RAMP=1` adds the ramp at two input common modes) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
@@ -193,6 +233,7 @@ failing item is listed in `signoff/pending`, which CI prints.
 | `spice/` | One hand-written subcircuit a block or leaf cell, the OTA parent `ota.spice` and the stage parent `arnstage.spice` |
 | `layout/` | One Magic Tcl script a drawn cell, and the layout plot |
 | `rtl/` | The encoder and its d_cosim wrapper |
+| `flow/` | The encoder's OpenROAD configuration, constraints, sign-off timing script and the drivers' timing deck |
 | `benches/` | ngspice decks, one a figure group, and shared pieces in `benches/lib/` |
 | `arnstage/` | Measurements on the records that the decks write, and the ramp plot |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
