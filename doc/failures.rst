@@ -120,7 +120,7 @@ Encoder and flow
   reached its pins 5.7 ns after ``clk`` at the slow corner. code drives nothing in the stage, so it is
   held to the instant at which the residue is taken, ph2 falling.
 - **Select margin lost with the routed delay.** ``ramp`` measured the margin of the select against ph2,
-  and with the routed delay in d_cosim the select changes about 0.01 ns after ph2 at tt, which left it
+  and with the routed delay in d_cosim the select changes 0.03 to 0.05 ns after ph2 at tt, which left it
   with no margin to report. The drivers gate the select with ph2late, so the margin is now read against
   ph2late, and a change while ph2late is high counts as negative.
 - **Drivers' delays read on a wrong first decision.** The comparators hold no tap sample before the first

@@ -149,7 +149,11 @@ The figures below come from `signoff sim signoff/arnstage.toml flow --corner tt`
 The worst setup path runs from the `up[1]` flop to its pin. The transistor runs model the routed delay in
 d_cosim: its delay of 1.36 ns and the 0.17 ns that the bridges and the 100 Ω outputs add give 1.534 ns
 from `clk` to `up1` in `make driver-timing`, where the later mid select settles 0.153 ns before ph2late
-rises at ss_hot.
+rises at ss_hot. The same deck at ff_cold (`signoff sim` with `--corner ff_cold`) gave 0.066 ns, because
+the slow corner's delay is kept at every corner. With this delay the ramp at tt (`signoff sim
+signoff/arnstage.toml ramp --corner tt`) gave a residue error of 1.92 mV, a residue peak of 721.6 mV, no
+code more than one step from ideal, and a select that changes at the drivers 0.178 ns ahead of ph2late
+(`select_margin_ns`). The ramp has not been rerun at the other corners with this delay.
 
 ## Planted faults
 
