@@ -153,7 +153,8 @@ rises at ss_hot. The same deck at ff_cold (`signoff sim` with `--corner ff_cold`
 the slow corner's delay is kept at every corner. With this delay the ramp at tt (`signoff sim
 signoff/arnstage.toml ramp --corner tt`) gave a residue error of 1.92 mV, a residue peak of 721.6 mV, no
 code more than one step from ideal, and a select that changes at the drivers 0.178 ns ahead of ph2late
-(`select_margin_ns`). The ramp has not been rerun at the other corners with this delay.
+(`select_margin_ns`). The fast-input run at tt (`sine`) gave 2.20 mV at a fitted lag of 0.209 ns. Neither
+has been rerun at the other corners with this delay, and `power` has not been rerun at all.
 
 ## Planted faults
 
