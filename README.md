@@ -114,18 +114,59 @@ each net in `signoff extract signoff/ota.toml`, is small against the leaves' own
 
 ![The drawn OTA](doc/ota_layout.png)
 
+## Encoder
+
+The encoder registers the six decisions on the rising edge of `clk` and counts them into `code`. The DAC
+select is decoded from the decisions ahead of its own six flops, so `up` and `dn` leave the block
+straight from flops. `make flow` takes the encoder through the stock OpenROAD flow on sky130hd with the
+slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty corners and no port buffers, and
+`flow/timing.tcl` then times the routed block with its extracted parasitics and a 5 % derate (early
+0.95, late 1.05). The extraction uses the platform's one set of RC rules at both corners.
+
+The constraints in `flow/encoder.sdc` follow the stage's timing, with the drivers' figures from
+`make driver-timing` (the whole stage at ss_hot, deck `flow/driver_timing.sp`):
+
+| Port | Constraint | Origin |
+|---|---|---|
+| `clk` | 50 ns period, 0.1 ns edges | phases with 100 ps edges |
+| `therm` | valid 0.5 ns before `clk`, held until 48 ns after it, 0.252 ns edges (20 to 80 %) | comparators latch when ph1e falls, 2.0 ns before `clk`; t3's edge on a 20 fF route |
+| `up`, `dn` | valid 1.685 ns after `clk` | ph2 at 1.5 ns, ph2late 0.298 ns behind it, mid-select NOR 0.113 ns |
+| `code` | valid 21.5 ns after `clk` | drives nothing in the stage, and is taken with the residue when ph2 falls |
+| `rst_n` | released 36 ns after `clk` | released 10 ns into the cycle in the transistor runs |
+| every output | 40.6 fF load | drivers' gates and a 100 µm route, from the charge into `up1` |
+
+The figures below come from `signoff sim signoff/arnstage.toml flow --corner tt`, which ran the flow in
+1.8 minutes on one core.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow and fast corners (ns) | 0.156 | ≥ 0 |
+| Worst hold slack, slow and fast corners (ns) | 0.465 | ≥ 0 |
+| Routing DRC and antenna violations | 0 | 0 |
+| Clock to `up` and `dn` at the slow corner (ns) | 1.529 | |
+| Standard-cell area (µm²), 12 flops in a 50 × 50 µm block | 528 | |
+
+The worst setup path runs from the `up[1]` flop to its pin. The transistor runs model the routed delay in
+d_cosim: its delay of 1.36 ns and the 0.17 ns that the bridges and the 100 Ω outputs add give 1.534 ns
+from `clk` to `up1` in `make driver-timing`, where the later mid select settles 0.153 ns before ph2late
+rises at ss_hot. The same deck at ff_cold (`signoff sim` with `--corner ff_cold`) gave 0.066 ns, because
+the slow corner's delay is kept at every corner. With this delay the ramp at tt (`signoff sim
+signoff/arnstage.toml ramp --corner tt`) gave a residue error of 1.92 mV, a residue peak of 721.6 mV, no
+code more than one step from ideal, and a select that changes at the drivers 0.178 ns ahead of ph2late
+(`select_margin_ns`). The fast-input run at tt (`sine`) gave 2.20 mV at a fitted lag of 0.209 ns. Neither
+has been rerun at the other corners with this delay, and `power` has not been rerun at all.
+
 ## Planted faults
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
-| The encoder's reset word written as the mid code (3) in place of its thermometer word | `tests/faults/encoder_reset_code.patch` | `logic_bench` (24 failures) |
+| The encoder's reset word written as the mid code (3) in place of its thermometer word | `tests/faults/encoder_reset_code.patch` | `logic_bench` (18 failures) |
 | Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (52.5 mV at tt) |
 
-The logic fault's figure comes from `signoff sim signoff/arnstage.toml logic --corner tt` on a copy of
-commit f7f0f5a with the patch applied. The whole `faults` check was not run for it, because `--only`
-selects every fault at once and the OTA fault reruns its transistor bench at five corners.
+The logic fault's figure comes from `make logic-bench` on a copy of the tree with the patch applied, after
+the DAC select was moved ahead of its own flops.
 
 ## Encoder bench
 
@@ -210,16 +251,16 @@ CPU time.
 Every binding transistor row is met at the five corners, with the OTA leaves and bias extracted, and the
 drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossings run outside CI
 (`doc/crossings.rst`), `ota_dc` and `booster` find no operating point at ss, −40 °C, 1.62 V with low
-resistors and capacitors, which is listed. The whole CI run of 506fe81 took
-162 CPU-minutes, within the budget of 200. The real-number model with its `model` bench (`doc/linearity.rst` for the long records),
-the encoder's self-checking bench and reset test, and the model and logic faults are in place.
-The encoder's OpenROAD flow and the datasheet are not built yet. Each of these, and every other
-open item, is a row of `signoff/pending`.
+resistors and capacitors, which is listed. The whole CI run of 506fe81 took 162 CPU-minutes,
+within the budget of 200. The real-number model with its `model` bench (`doc/linearity.rst` for the
+long records), the encoder's self-checking bench and reset test, its OpenROAD flow, and the model and
+logic faults are in place. The datasheet is not finished. Each open item is a row of `signoff/pending`.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
-Icarus Verilog 13, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, scipy, matplotlib and pytest is
+Icarus Verilog 13, Magic, Netgen, the OpenROAD flow scripts under `$FLOW_HOME` (with OpenROAD, Yosys and
+KLayout) and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with numpy, scipy, matplotlib and pytest is
 installed from `requirements.txt` by the commands below.
 
 | Command | What it does |
@@ -230,6 +271,8 @@ installed from `requirements.txt` by the commands below.
 | `make layout-plot` | Redraws `doc/ota_layout.png` from the built top cell, with KLayout's Python module |
 | `make logic-bench` | The encoder's self-checking bench around the model and its reset test, in Icarus |
 | `make linearity` | Outside CI: the `model` bench at each corner (`MODEL_CORNERS=tt,ss_hot` for fewer), then an 8192-point spectrum and a 10-bit code-density ramp on the model with each corner's fitted parameters, written to `doc/linearity.rst` |
+| `make flow` | The encoder through the stock OpenROAD flow into `build/flow/`, then its routed slack and violations (the `flow` bench) |
+| `make driver-timing` | Outside CI: the drivers' delays, the select load and the decision edges that `flow/encoder.sdc` takes, from the whole stage at ss_hot |
 | `make crossings` | Outside CI: each block's shortest bench at the crossed corners `ss_cold_low` and `ff_hot_high`, written to `doc/crossings.rst` (`RAMP=1` adds the ramp at two input common modes) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
@@ -242,6 +285,7 @@ failing item is listed in `signoff/pending`, which CI prints.
 | `spice/` | One hand-written subcircuit a block or leaf cell, the OTA parent `ota.spice` and the stage parent `arnstage.spice` |
 | `layout/` | One Magic Tcl script a drawn cell, and the layout plot |
 | `rtl/` | The encoder and its d_cosim wrapper |
+| `flow/` | The encoder's OpenROAD configuration, constraints, sign-off timing script and the drivers' timing deck |
 | `model/` | The real-number model of the stage and its two Icarus testbenches |
 | `benches/` | ngspice decks, one a figure group, shared pieces in `benches/lib/`, and the encoder's testbenches in `benches/logic/` |
 | `arnstage/` | Measurements on the records that the decks write, and the ramp plot |
