@@ -75,10 +75,43 @@ def loop_plot(records, picture):
     figure.savefig(picture, dpi=90)
 
 
+def settling_plot(runs, picture):
+    """The 0.8 V step of each corner's model run: transistors, the fitted model, and the SV model's values."""
+    from . import model, stagemodel
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for index, (corner, folder) in enumerate(runs):
+        folder = Path(folder)
+        phases = model.amplify_phases(read_record(folder / "model_stage.dat", model.STAGE_VECTORS))
+        steps = [step for step, _, _ in phases]
+        fitted = stagemodel.fit(steps)
+        step = max(steps, key=lambda s: (s.level == 0, s.vin))
+        final = stagemodel.target(step.vin, step.level, fitted)
+        colour = f"C{index}"
+        axis.semilogy(step.t, 1e3 * np.abs(step.v - final), color=colour, label=f"{corner} transistors")
+        modelled = stagemodel.waveform(step.vin, step.level, step.t, fitted)
+        axis.semilogy(step.t, 1e3 * np.abs(modelled - final), "--", color=colour, linewidth=0.9)
+        table = np.loadtxt(folder / "model_agreement.txt", skiprows=1, ndmin=2)
+        row = table[np.argmin(np.abs(table[:, 0] - step.vin) + 10 * np.abs(table[:, 1] - step.level))]
+        instants = np.array(model.INSTANTS_NS)
+        axis.semilogy(instants, 1e3 * np.abs(row[3::2] - final), "o", color=colour, markersize=4)
+    axis.plot([], [], "--", color="0.4", linewidth=0.9, label="model, Python form")
+    axis.plot([], [], "o", color="0.4", markersize=4, label="model in Icarus")
+    axis.set_xlabel("time after ph2 rises (ns)")
+    axis.set_ylabel("|residue − fitted final value| (mV)")
+    axis.set_ylim(1e-3, 1e3)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=90)
+
+
 if __name__ == "__main__":
     try:
         if sys.argv[1] == "--loop":
             loop_plot([argument.split("=", 1) for argument in sys.argv[3:]], sys.argv[2])
+        elif sys.argv[1] == "--settling":
+            settling_plot([argument.split("=", 1) for argument in sys.argv[3:]], sys.argv[2])
         else:
             residue_plot(sys.argv[1], sys.argv[2])
     except (RecordError, measure.MeasureError, IndexError, ValueError) as error:
