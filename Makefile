@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 JOBS ?= 1
 
-.PHONY: all deps layout layout-plot ramp logic-bench test check crossings linearity flow driver-timing clean
+.PHONY: all deps layout layout-plot ramp logic-bench test check crossings linearity flow driver-timing power-blocks clean
 
 all: build/encoder.vvp layout
 
@@ -100,6 +100,10 @@ driver-timing: build/encoder.vvp layout
 	printf 'include = "signoff/arnstage.toml"\n\n[[bench]]\nname = "driver_timing"\ndeck = "flow/driver_timing.sp"\n' \
 	  >$(DRIVER_TIMING)/arnstage.toml
 	signoff sim $(DRIVER_TIMING)/arnstage.toml driver_timing --corner ss_hot --out $(DRIVER_TIMING)/run -j 1
+
+# Outside CI: the power deck with each block on its own ammeter, at tt
+power-blocks: build/encoder.vvp layout
+	$(PYTHON) -m arnstage.power_blocks
 
 clean:
 	rm -rf build

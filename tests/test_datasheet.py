@@ -61,3 +61,12 @@ def test_unknown_bench_fails():
 def test_readme_without_its_block_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.replace_block("no block here\n", "table")
+
+
+def test_per_corner_takes_the_worst_of_each_corner(tmp_path):
+    lines = ["settling,tt temp=-40,0.2,mV,schematic", "settling,tt temp=85,0.5,mV,schematic",
+             "settling,ff_hot,0.4,mV,schematic", "settling,\"tt, sigma of 30 samples\",0.3,mV,schematic"]
+    values = datasheet.read_values(write_values(tmp_path / "values.csv", lines))
+    [line] = datasheet.per_corner([ERROR_ROW], values)
+    assert line[2:7] == ["0.5", "", "", "", "0.4"]
+    assert line[-1] == "met"

@@ -1,0 +1,370 @@
+ARNSTAGE datasheet
+==================
+
+ARNSTAGE is the 2.5-bit first stage of a 10-bit, 20 MS/s pipeline ADC on SKY130. It samples a ±0.8 V
+differential input, resolves it into a code of 0 to 6 with six comparators, and amplifies the residue
+``Vres = 4·Vin − (code − 3)·Vref`` by four within a 20 ns amplify phase, with ``Vref = VREFP − VREFN =
+0.8 V``. The comparator thresholds sit at ±100, ±300 and ±500 mV, so a comparator may be off by up to
+±100 mV before the residue leaves the back end's ±0.8 V range.
+
+The residue amplifier is a fully differential switched-capacitor stage. Each side samples the input on
+four 250 fF cap_mim_m3_1 units (Cs, about 1 pF) while one unit (Cf) is reset, then the bottom plates of
+three Cs units switch to the DAC levels and Cf closes the loop from the output. The OTA is a folded
+cascode whose NMOS and PMOS cascodes are gain-boosted, and a switched-capacitor CMFB holds the output
+common mode at VCM. The encoder is registered SystemVerilog.
+
+Block diagram
+-------------
+
+::
+
+   vinp/vinn ──┬──► mdac: Cs, Cf, switches ◄── up/dn ◄── encoder (SV) ◄── clk, rst_n
+               │      sum │   ▲ out                       ▲ t1..t6
+               │          ▼   │                           │
+               │         ota ◄─ cmfb               6 × comparator ◄── ladder ◄── vrefp/vrefn
+               │          ▲                               ▲
+               └──────────┼───────────────────────────────┘
+   ibias ──► bias ────────┘ (ota, boosters, cmfb, vcmi)
+   ph1, ph1e, ph2 ──► drivers ──► mdac, cmfb, comparators
+
+Pins
+----
+
+The analog stage (``arnstage``) and the encoder (``encoder``) are separate blocks. In the stage runs the
+encoder's ``up`` and ``dn`` drive the stage's DAC select, and the stage's decisions ``t1`` to ``t6`` are
+the encoder's ``therm``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Type
+     - Range
+   * - ``vdd``, ``vss``
+     - supply
+     - power
+     - 1.62 to 1.98 V
+   * - ``vinp``, ``vinn``
+     - input
+     - analog
+     - common mode 0.8 V ± 50 mV, ±0.8 V differential
+   * - ``vrefp``, ``vrefn``
+     - input
+     - analog
+     - 1.2 V and 0.4 V, 50 µA into the ladder
+   * - ``vcm``
+     - input
+     - analog
+     - 0.8 V, output common mode and DAC mid level
+   * - ``ibias``
+     - input
+     - current
+     - 20 µA into the pin
+   * - ``ph1``, ``ph1e``, ``ph2``
+     - input
+     - clock, CMOS
+     - 0 to VDD, 100 ps edges
+   * - ``up1`` … ``up3``, ``dn1`` … ``dn3``
+     - input
+     - logic, CMOS
+     - 0 to VDD, valid before ph2 rises
+   * - ``t1`` … ``t6``
+     - output
+     - logic, CMOS
+     - thresholds −500, −300, −100, +100, +300, +500 mV, valid 2.0 ns after ph1e falls
+   * - ``voutp``, ``voutn``
+     - output
+     - analog
+     - common mode 0.8 V, ±0.8 V differential, for a 0.5 pF switched load a side
+   * - ``clk``, ``rst_n`` (encoder)
+     - input
+     - logic
+     - 20 MHz, rising edge 2.0 ns after ph1e falls; reset active low, asynchronous
+   * - ``therm[5:0]`` (encoder)
+     - input
+     - logic
+     - t1 … t6, arriving 0.5 ns before clk
+   * - ``code[2:0]``, ``up[2:0]``, ``dn[2:0]`` (encoder)
+     - output
+     - logic
+     - code = Σ therm (0 … 6); unit i takes t_i + t_(i+3) − 1
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.8 V (1.62 to 1.98 V), one supply
+   * - Temperature
+     - −40 to 85 °C
+   * - Conversion rate
+     - 20 MS/s, 50 ns period
+   * - Process corners
+     - tt; ss at 85 °C and −40 °C with high resistors and capacitors; ff at −40 °C and 1.98 V and at 85 °C
+       and 1.62 V with low resistors and capacitors
+   * - Reference source impedance
+     - 5 Ω and 100 pF a pin (as in the testbenches)
+   * - Input source impedance
+     - 50 Ω a side
+
+Every clock edge is placed as below in each 50 ns cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time (ns)
+   * - ph1 and ph1e rise: the MDAC tracks, the comparator capacitors move from their taps to the input
+     - 0
+   * - ph1e falls: the summing nodes are released and the comparators latch
+     - 22.0
+   * - ph1 falls: the input switches open and the output short is released
+     - 22.5
+   * - clk rises: the encoder registers ``therm``
+     - 24.0
+   * - ph2 rises: the DAC and Cf close the loop
+     - 25.5
+   * - ph2 falls: the next stage samples the residue
+     - 45.5
+
+Results
+-------
+
+Each figure is marked by where it comes from:
+
+- *extracted OTA*: the whole stage in ngspice, with the OTA's core, its two boosters and the bias
+  extracted from their layouts (devices and capacitance) and every other block schematic with estimated
+  wire loads
+- *extracted OTA, flat*: the drawn top cell of the OTA with its bias, extracted flat with the straps between
+  its leaves
+- *schematic*: the block's hand-written netlist
+- *model*: the real-number SystemVerilog model, with its parameters fitted from transistor runs at the same
+  corner
+- *RTL* and *routed encoder*: the encoder's testbenches in Icarus, and the encoder after the OpenROAD flow
+
+.. include:: results.rst
+
+Area
+----
+
+The OTA, its boosters and its bias are drawn (``make layout``), and their sizes below are the bounding
+boxes of the built GDS. The rest of the stage is not drawn. Its area is estimated from the capacitors that
+it must hold, which dominate it: the MDAC's ten 11 × 11 µm units, the CMFB's four 5 × 5 µm capacitors and
+the comparators' 24 input and bottom-plate capacitors, 3,100 µm² of MIM in all, taken at 1.5 times that
+area for spacing and wiring. The transistors of the comparators, switches and drivers and the ladder are
+counted at 3,000 µm². The estimate is not a layout and is marked as one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (µm)
+     - Area (µm²)
+     - From
+   * - ``ota`` (core and four boosters, top cell)
+     - 52.6 × 139.0
+     - 7,311
+     - drawn
+   * - ``ota_core``
+     - 45.0 × 73.0
+     - 3,285
+     - drawn
+   * - ``ota_nboost`` (placed twice)
+     - 20.8 × 29.8
+     - 620
+     - drawn
+   * - ``ota_pboost`` (placed twice)
+     - 18.7 × 22.4
+     - 419
+     - drawn
+   * - ``bias``
+     - 54.3 × 60.5
+     - 3,287
+     - drawn
+   * - Capacitors, switches, comparators, ladder and drivers
+     -
+     - about 7,700
+     - estimate
+   * - ``arnstage``
+     -
+     - about 18,300 (0.018 mm²)
+     - drawn cells plus the estimate
+
+Power
+-----
+
+The stage takes 3.06 mW at tt from its supply, the references and the bias current, over 20 clocked
+cycles of a full-scale ramp (``power``). The split below comes from the same deck with each block fed
+through its own ammeter (``python3 -m arnstage.power_blocks``, a deck generated from ``benches/power.sp``
+and ``spice/arnstage.spice``), run once at tt on commit e6bad63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Share (%)
+   * - OTA core and boosters
+     - 2.593
+     - 84.9
+   * - Bias (and the 20 µA into ``ibias``, 0.036 mW)
+     - 0.218
+     - 7.1
+   * - Drivers
+     - 0.152
+     - 5.0
+   * - Comparators
+     - 0.047
+     - 1.5
+   * - References (ladder and DAC charge)
+     - 0.039
+     - 1.3
+   * - CMFB, MDAC switches and the next-stage sampler
+     - 0.007
+     - 0.2
+   * - Total
+     - 3.056
+     -
+
+Noise
+-----
+
+``noise`` is a ``.noise`` estimate, because ngspice has no periodic noise analysis. The sampled term is kT
+of the whole summing node over Cs², which at tt and 85 °C is 1379 fF and 117.4 µV, above the 99.2 µV of the
+``.noise`` run of the sampling network, so the larger is used. The amplify-phase noise splits over the
+device groups as below, in percent of its output noise power, from ngspice's per-device noise in the
+``noise`` runs at 85 °C of the CI run named under Results. The tail and the bias give under 0.001 %.
+
+===========  ====  ===============  =======  ======
+Group        tt    ss_hot, ss_cold  ff_cold  ff_hot
+===========  ====  ===============  =======  ======
+Input pair   48.0  47.4             47.4     46.3
+Sinks        21.6  22.1             21.0     20.9
+Sources      14.8  14.3             15.1     14.8
+Boosters     12.1  11.2             13.7     13.9
+Cascodes     2.0   2.5              1.9      2.4
+Switches     1.5   2.5              1.1      1.8
+===========  ====  ===============  =======  ======
+
+The OTA
+-------
+
+Each leaf of the OTA is drawn from the kit's device generators by a short Magic Tcl script under
+``layout/``. The input pair is common-centroid with dummies, and each matched pair of sources, cascodes
+and sinks is interdigitated with end dummies. Each booster is drawn once and placed twice. The top cell
+``ota`` places the core and the four boosters with their pins facing, is DRC-clean, and matches
+``spice/ota.spice`` in LVS (``signoff/ota.toml``).
+
+The stage runs simulate the leaves extracted but leave out the straps between them. Their capacitance,
+summed over every capacitor of each net in ``signoff extract signoff/ota.toml``, is small against the
+leaves' own:
+
+===============  ================  ==================
+Net              Top cell (fF)     Leaves alone (fF)
+===============  ================  ==================
+foldp / foldn    108.90 / 109.42   108.83 / 109.35
+sinkp / sinkn    36.77 / 36.19     36.69 / 36.10
+pcascp / pcascn  34.14 / 35.42     34.07 / 35.35
+ncascp / ncascn  18.55 / 17.50     18.42 / 17.37
+===============  ================  ==================
+
+.. figure:: ota_layout.png
+
+   The drawn OTA: the core with the four boosters, from the built GDS (``make layout-plot``).
+
+.. figure:: loop_gain.png
+
+   Loop gain of the amplify phase at each corner, extracted OTA (``loop`` runs of the CI run named under
+   Results, ``python3 -m arnstage.plot --loop``).
+
+Transfer and settling
+---------------------
+
+.. figure:: ramp_tt.png
+
+   Residue and its signed error against the ideal transfer with the stage's own code, at tt, from a
+   ``signoff sim`` run of ``ramp`` (``make ramp``). The ideal transfer uses the nominal 0.8 V reference,
+   so the DAC-step error of about 0.07 % shows as an error that grows by about 0.5 mV a code step.
+
+.. figure:: settling.png
+
+   The 0.8 V step of the ``model`` bench at each corner: transistors (solid), the fitted model (dashed)
+   and the SystemVerilog model in Icarus at 5, 10 and 20 ns (dots), against the fitted final value
+   (``python3 -m arnstage.plot --settling`` on the ``model`` runs of the CI run named under Results).
+
+The model
+---------
+
+The real-number model (``model/arnstage_model.sv``) samples the input and latches six comparators with
+their offsets when ph1e falls, subtracts the DAC level, and amplifies the residue with a static gain
+error, an offset, a DAC-step error, a delay, a slew that follows tanh of the remaining error, linear
+settling with TAU and a doublet. The ``model`` bench fits these at each corner from a whole-stage run of
+residue steps of both signs (0.1, 0.4 and 0.8 V at mid code, and every DAC level) and one comparator run,
+then runs the model in Icarus through the same steps. The fitted doublet is not the booster doublet: at
+several corners it sits on its bound with a time constant near TAU and shapes the main settling, and the
+slow tail of 0.1 to 0.2 mV after 12 ns stays below what the fit resolves. The long records (an 8192-point
+spectrum and a 10-bit code-density ramp) are run by ``make linearity`` and reported in the linearity note
+beside this datasheet.
+
+The encoder
+-----------
+
+The encoder registers the six decisions on the rising edge of ``clk`` and counts them into ``code``, which
+tolerates a bubble. The DAC select is decoded from the decisions ahead of its own six flops, so ``up``
+and ``dn`` leave the block straight from flops. Reset (``rst_n`` low) is asynchronous and sets mid code:
+``code`` = 3 and no unit selected.
+
+``make flow`` takes the encoder through the stock OpenROAD flow on sky130hd with the slow (ss, 1.60 V,
+100 °C) and fast (ff, 1.95 V, −40 °C) Liberty corners and no port buffers, and ``flow/timing.tcl`` then
+times the routed block with its extracted parasitics and a 5 % derate (early 0.95, late 1.05). The
+extraction uses the platform's one set of RC rules at both corners. The constraints in
+``flow/encoder.sdc`` follow the stage's timing, with the drivers' figures from ``make driver-timing``
+(the whole stage at ss_hot, deck ``flow/driver_timing.sp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+     - Origin
+   * - ``clk``
+     - 50 ns period, 0.1 ns edges
+     - phases with 100 ps edges
+   * - ``therm``
+     - valid 0.5 ns before ``clk``, held until 48 ns after it, 0.252 ns edges (20 to 80 %)
+     - the comparators latch when ph1e falls, 2.0 ns before ``clk``
+   * - ``up``, ``dn``
+     - valid 1.685 ns after ``clk``
+     - ph2 at 1.5 ns, ph2late 0.298 ns behind it, the mid-select NOR 0.113 ns
+   * - ``code``
+     - valid 21.5 ns after ``clk``
+     - drives nothing in the stage, and is taken with the residue when ph2 falls
+   * - ``rst_n``
+     - released 36 ns after ``clk``
+     - released 10 ns into the cycle in the transistor runs
+   * - every output
+     - 40.6 fF load
+     - the drivers' gates and a 100 µm route
+
+The transistor runs model the routed encoder in d_cosim: a delay of 1.36 ns, and the 0.17 ns that the
+bridges and the 100 Ω outputs add, give 1.534 ns from ``clk`` to ``up1``, the routed clock-to-output
+delay at the slow corner. The later mid select then settles 0.153 ns before ph2late rises at ss_hot, and
+0.066 ns before it at ff_cold, where the slow corner's delay is kept (``make driver-timing``, and the same
+deck with ``--corner ff_cold``).
+
+The encoder's testbench (``benches/logic/encoder_tb.sv``) closes the loop through the real-number model
+with its default parameters. The model's decisions go into the encoder, and the encoder's ``up`` and
+``dn`` set the model's DAC level. Over 444 cycles the input ramps slowly from −0.78 to +0.78 V and back,
+then takes random levels. In the last 64 cycles every 6-bit word is forced into the flops in turn, and
+before them about one cycle in six gets a bubble between the model and the encoder. Reset is held for the
+first two cycles and asserted twice more, once in ph1 and once inside ph2. Every cycle the bench checks
+``code``, ``up`` and ``dn`` against the DAC rule applied to the word that the flops took (or mid code in
+reset), the residue at the end of ph2 against the ideal transfer within 0.8 mV, and the residue within
+±0.8 V on every cycle without a bubble or reset. The reset test (``benches/logic/encoder_reset_tb.sv``)
+clocks unknown decisions into the encoder, asserts reset between two edges and counts the output bits
+that are X or Z 1 ns after the assertion and 1 ns after the next ``clk`` edge.
