@@ -87,6 +87,21 @@ def number_text(number):
     return f"{number:.3g}"
 
 
+def source_of(row):
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise DatasheetError(f"row {row['name']}: no source known for bench {bench}")
+    return SOURCES[bench]
+
+
+def status_of(row, found):
+    if not found:
+        status = "not run"
+    else:
+        status = "met" if met(row, worst(row, [value for _, value in found])) else "missed"
+    return status + " (stretch)" if row.get("stretch") else status
+
+
 def corner_of(where):
     """The corner of a values.csv place, such as tt in "tt temp=85" or "tt, sigma of 30 samples"."""
     return re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
@@ -96,18 +111,13 @@ def per_corner(rows, values):
     """One line a row for the README: limit, the worst value at each corner, and the source."""
     lines = []
     for row in rows:
-        bench = row["figure"].split(".")[0]
-        if bench not in SOURCES:
-            raise DatasheetError(f"row {row['name']}: no source known for bench {bench}")
+        source = source_of(row)
         found = values.get(row["name"], [])
         cells = []
         for corner in CORNERS:
             here = [value for where, value in found if corner_of(where) == corner]
             cells.append(number_text(worst(row, here)) if here else "")
-        status = "not run" if not found else "met" if met(row, worst(row, [v for _, v in found])) else "missed"
-        if row.get("stretch"):
-            status += " (stretch)"
-        lines.append([row["about"], limit_text(row), *cells, SOURCES[bench], status])
+        lines.append([row["about"], limit_text(row), *cells, source, status_of(row, found)])
     return lines
 
 
@@ -115,29 +125,13 @@ def summarise(rows, values):
     """One line a row: limit, least, typical (tt), greatest, source and status."""
     lines = []
     for row in rows:
-        bench = row["figure"].split(".")[0]
-        if bench not in SOURCES:
-            raise DatasheetError(f"row {row['name']}: no source known for bench {bench}")
-        found = values.get(row["name"])
-        if not found:
-            lines.append([row["about"], limit_text(row), "", "", "", SOURCES[bench], "not run"])
-            continue
+        source = source_of(row)
+        found = values.get(row["name"], [])
         numbers = [value for _, value in found]
         typical = [value for where, value in found if corner_of(where) == "tt"]
-        worst_value = worst(row, numbers)
-        if row.get("stretch"):
-            status = "met (stretch)" if met(row, worst_value) else "missed (stretch)"
-        else:
-            status = "met" if met(row, worst_value) else "missed"
-        lines.append([
-            row["about"],
-            limit_text(row),
-            number_text(min(numbers)),
-            number_text(worst(row, typical)) if typical else "",
-            number_text(max(numbers)),
-            SOURCES[bench],
-            status,
-        ])
+        cells = [number_text(min(numbers)), number_text(worst(row, typical)) if typical else "",
+                 number_text(max(numbers))] if found else ["", "", ""]
+        lines.append([row["about"], limit_text(row), *cells, source, status_of(row, found)])
     return lines
 
 
