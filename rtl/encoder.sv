@@ -1,4 +1,4 @@
-// Registered thermometer-to-binary encoder and DAC select of the 2.5-bit stage.
+// Registered DAC select and thermometer-to-binary code of the 2.5-bit stage.
 `timescale 1ns / 1ps
 
 module encoder (
@@ -9,25 +9,6 @@ module encoder (
     output logic [2:0] up,     // unit i to +Vref
     output logic [2:0] dn      // unit i to -Vref
 );
-
-  // Mid code: the DAC leaves every unit on the common mode.
-  localparam logic [5:0] ThermReset = 6'b000111;
-
-  logic [5:0] therm_q;
-
-  // CAPTURE
-  // The decisions go straight into flops, so the window before clk is only their setup time.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) therm_q <= ThermReset;
-    else therm_q <= therm;
-  end
-
-  // CODE
-  // A plain count tolerates a bubble in the thermometer word.
-  always_comb begin
-    code = 3'd0;
-    for (int k = 0; k < 6; k++) code = code + {2'b00, therm_q[k]};
-  end
 
   // DAC SELECT
   // Unit i takes t_i + t_(i+3) - 1, so the three units subtract exactly (code - 3) * Vref.
@@ -43,6 +24,15 @@ module encoder (
         dn[i] <= ~therm[i] & ~therm[i+3];
       end
     end
+  end
+
+  // CODE
+  // Counted from the select flops and never from a second register of the decisions: a decision
+  // edge between two sets of capture windows would otherwise give a code that the DAC did not
+  // subtract. The sum equals the count of ones for every word, bubbles included.
+  always_comb begin
+    code = 3'd3;
+    for (int i = 0; i < 3; i++) code = code + {2'b00, up[i]} - {2'b00, dn[i]};
   end
 
 endmodule
