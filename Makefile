@@ -91,15 +91,21 @@ linearity: build/encoder.vvp layout build/.deps
 flow:
 	flow/run.sh
 
-# Outside CI: the drivers' delays and loads that flow/encoder.sdc takes, from the whole stage at ss_hot.
+# Outside CI: the drivers' delays and loads that flow/encoder.sdc takes, from the whole stage at each
+# slow corner (DRIVER_CORNERS=ss_cold for one). The SDC takes the worst of them.
 # The deck is no sign-off bench, so it runs from a configuration that adds it to the stage's own.
 DRIVER_TIMING := build/driver_timing
+DRIVER_CORNERS ?= ss_hot ss_cold
 
 driver-timing: build/encoder.vvp layout
 	@mkdir -p $(DRIVER_TIMING)
 	printf 'include = "signoff/arnstage.toml"\n\n[[bench]]\nname = "driver_timing"\ndeck = "flow/driver_timing.sp"\n' \
 	  >$(DRIVER_TIMING)/arnstage.toml
-	signoff sim $(DRIVER_TIMING)/arnstage.toml driver_timing --corner ss_hot --out $(DRIVER_TIMING)/run -j 1
+	@for corner in $(DRIVER_CORNERS); do \
+	  echo "== driver timing at $$corner"; \
+	  signoff sim $(DRIVER_TIMING)/arnstage.toml driver_timing --corner $$corner \
+	    --out $(DRIVER_TIMING)/$$corner -j 1 || exit 1; \
+	done
 
 # Outside CI: the power deck with each block on its own ammeter, at tt
 power-blocks: build/encoder.vvp layout

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from .post import report
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "cold", "fast")
+SLOW_CORNERS = ("slow", "cold")
 CHECKS = ("setup", "hold")
 REPORTS = Path("reports/sky130hd/encoder/base")
 LOGS = Path("logs/sky130hd/encoder/base")
@@ -61,6 +62,14 @@ def worst_slacks(values):
     return worst
 
 
+def select_clock_to_output(values):
+    """Latest routed clock-to-select delay over the slow corners, each of which must be present."""
+    missing = [corner for corner in SLOW_CORNERS if ("select_clock_to_output", corner) not in values]
+    if missing:
+        raise FlowError(f"no select clock-to-output delay at {', '.join(missing)}")
+    return max(values[("select_clock_to_output", corner)] for corner in SLOW_CORNERS)
+
+
 # ROUTING
 def routing_violations(report, metrics):
     """Routing DRC and antenna violations after the detailed router's last pass.
@@ -94,14 +103,16 @@ def figures(work):
     work = Path(work)
     timing = read_timing(work / "timing.txt")
     worst = worst_slacks(timing)
-    if ("select_clock_to_output", "slow") not in timing:
-        raise FlowError(f"{work / 'timing.txt'}: no select clock-to-output delay at slow")
+    try:
+        select_delay = select_clock_to_output(timing)
+    except FlowError as error:
+        raise FlowError(f"{work / 'timing.txt'}: {error}") from None
     violations = routing_violations(work / REPORTS / "5_route_drc.rpt", work / LOGS / "5_2_route.json")
     return {
         "setup_slack_ns": worst["setup"],
         "hold_slack_ns": worst["hold"],
         "violations": violations,
-        "select_clock_to_output_ns": timing[("select_clock_to_output", "slow")],
+        "select_clock_to_output_ns": select_delay,
     }
 
 

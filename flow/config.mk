@@ -7,11 +7,14 @@ export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
 # Slow at 1.60 V and 100 C, fast at 1.95 V and -40 C, the library corners nearest the stage's
-# 1.62 to 1.98 V and -40 to 85 C.
+# 1.62 to 1.98 V and -40 to 85 C. The flow repairs against these two.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ss at 1.60 V and -40 C, timed by flow/timing.tcl alongside the two above
+export COLD_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # FLOORPLAN
 # Large enough for one met4 and one met5 strap of the stock grid.

@@ -6,13 +6,14 @@ create_clock -name clk -period 50.0 [get_ports clk]
 set_input_transition 0.1 [get_ports clk]
 
 # DRIVERS
-# From make driver-timing (flow/driver_timing.sp, whole stage at ss_hot, d_cosim delay 1.36 ns): the
-# mid-select NOR answers an up or dn line in at most 0.113 ns, and ph2late rises 0.298 ns after ph2.
-# A select line loads 40.6 fF, drivers' gates and 100 um of route together, and t3 has 20 to 80 %
-# edges of 0.252 ns on its own route.
-set drivers_delay [expr {0.113 - 0.298}]
+# The worst of make driver-timing at ss_hot and ss_cold (flow/driver_timing.sp, whole stage, d_cosim
+# delay 1.39 ns), each figure taken at its own worst corner. The mid-select NOR answers an up or dn
+# line in at most 0.134 ns (ss_cold), and ph2late rises at least 0.298 ns after ph2 (ss_hot). A select
+# line loads 40.6 fF (ss_hot), drivers' gates and 100 um of route together, and t3 has 20 to 80 %
+# edges of up to 0.297 ns on its own route (ss_cold).
+set drivers_delay [expr {0.134 - 0.298}]
 set select_load 0.0406
-set decision_transition 0.252
+set decision_transition 0.297
 
 # INPUTS
 # The comparators decide after ph1e falls, 2.0 ns before clk, are valid 0.5 ns before it and hold

@@ -38,24 +38,40 @@ def run_module(folder):
 # TIMING
 def test_worst_slack_is_the_least_of_each_check():
     values = flow.read_timing(CASES / "flow_timing.txt")
-    assert flow.worst_slacks(values) == {"setup": 0.156, "hold": 0.465}
+    assert flow.worst_slacks(values) == {"setup": 0.115, "hold": 0.465}
 
 
-@pytest.mark.parametrize("slow, fast", [(-0.3, 0.2), (0.2, -0.3)])
-def test_worst_slack_in_both_orders_keeps_its_sign(tmp_path, slow, fast):
-    path = timing_file(tmp_path, [f"setup slow {slow}", f"setup fast {fast}", "hold slow 0.5", "hold fast 0.7"])
+@pytest.mark.parametrize("slow, cold, fast", [(-0.3, 0.1, 0.2), (0.2, -0.3, 0.1), (0.1, 0.2, -0.3)])
+def test_worst_slack_in_every_order_keeps_its_sign(tmp_path, slow, cold, fast):
+    path = timing_file(tmp_path, [f"setup slow {slow}", f"setup cold {cold}", f"setup fast {fast}",
+                                  "hold slow 0.5", "hold cold 0.6", "hold fast 0.7"])
     assert flow.worst_slacks(flow.read_timing(path)) == {"setup": -0.3, "hold": 0.5}
 
 
-def test_missing_corner_fails(tmp_path):
-    path = timing_file(tmp_path, ["setup slow 0.1", "hold slow 0.2", "hold fast 0.3"])
-    with pytest.raises(flow.FlowError, match="no setup slack at fast"):
-        flow.worst_slacks(flow.read_timing(path))
+@pytest.mark.parametrize("missing", ["slow", "cold", "fast"])
+def test_missing_corner_fails(tmp_path, missing):
+    lines = [f"setup {corner} 0.1" for corner in flow.CORNERS if corner != missing]
+    lines += [f"hold {corner} 0.2" for corner in flow.CORNERS]
+    with pytest.raises(flow.FlowError, match=f"no setup slack at {missing}"):
+        flow.worst_slacks(flow.read_timing(timing_file(tmp_path, lines)))
+
+
+@pytest.mark.parametrize("slow, cold", [(1.529, 1.558), (1.558, 1.529)])
+def test_clock_to_output_is_the_latest_slow_corner(tmp_path, slow, cold):
+    path = timing_file(tmp_path, [f"select_clock_to_output slow {slow}", f"select_clock_to_output cold {cold}"])
+    assert flow.select_clock_to_output(flow.read_timing(path)) == 1.558
+
+
+def test_clock_to_output_without_the_cold_corner_fails(tmp_path):
+    path = timing_file(tmp_path, ["select_clock_to_output slow 1.529", "select_clock_to_output fast 2.0"])
+    with pytest.raises(flow.FlowError, match="no select clock-to-output delay at cold"):
+        flow.select_clock_to_output(flow.read_timing(path))
 
 
 @pytest.mark.parametrize("line", ["setup fast nan", "setup fast 1e+21", "setup fast 0.1 ns", "setup fast"])
 def test_unreadable_or_unconstrained_slack_fails(tmp_path, line):
-    path = timing_file(tmp_path, ["setup slow 0.1", line, "hold slow 0.2", "hold fast 0.3"])
+    path = timing_file(tmp_path, ["setup slow 0.1", "setup cold 0.1", line, "hold slow 0.2", "hold cold 0.2",
+                                  "hold fast 0.3"])
     with pytest.raises(flow.FlowError):
         flow.read_timing(path)
 
@@ -115,8 +131,8 @@ def test_missing_drc_report_fails(tmp_path):
 def test_module_prints_the_figures(tmp_path):
     code, figures, _ = run_module(work_folder(tmp_path))
     assert code == 0
-    assert figures == {"setup_slack_ns": 0.156, "hold_slack_ns": 0.465, "violations": 3,
-                       "select_clock_to_output_ns": 1.529}
+    assert figures == {"setup_slack_ns": 0.115, "hold_slack_ns": 0.465, "violations": 3,
+                       "select_clock_to_output_ns": 1.558}
 
 
 @pytest.mark.parametrize("missing", ["timing", "report", "metrics"])
@@ -128,7 +144,8 @@ def test_module_without_a_report_fails(tmp_path, missing):
 
 def test_module_without_clock_to_output_fails(tmp_path):
     folder = work_folder(tmp_path)
-    timing_file(folder, ["setup slow 0.1", "setup fast 0.2", "hold slow 0.3", "hold fast 0.4"])
+    timing_file(folder, ["setup slow 0.1", "setup cold 0.2", "setup fast 0.3", "hold slow 0.3", "hold cold 0.4",
+                         "hold fast 0.5", "select_clock_to_output slow 1.5"])
     code, figures, message = run_module(folder)
     assert code != 0 and not figures
     assert "clock-to-output" in message

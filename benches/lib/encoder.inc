@@ -1,8 +1,9 @@
 * ENCODER IN D_COSIM
 * Thresholds at vdd/2 and 100 ps edges, because the XSPICE defaults (1.0 V high) half-drive the DAC
-* gates. The routed encoder drives its selects 1.53 ns after clk at the slow corner (make flow), and
-* the bridges and the 100 ohm outputs add 0.17 ns to the delay of d_cosim, which therefore gets 1.36 ns.
-.model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder.vvp"] delay=1.36e-9
+* gates. The routed encoder drives its selects at most 1.557 ns after clk, at ss and -40 C of the two
+* slow Liberty corners (make flow), and the bridges and the 100 ohm outputs add 0.174 ns to the delay
+* of d_cosim, which therefore gets 1.39 ns.
+.model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder.vvp"] delay=1.39e-9
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10)
 .model to_level dac_bridge(out_low=0 out_high={vdd} t_rise=1e-10 t_fall=1e-10)
 
