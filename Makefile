@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 JOBS ?= 1
 
-.PHONY: all deps layout layout-plot ramp logic-bench test check crossings linearity flow driver-timing power-blocks clean
+.PHONY: all deps layout layout-plot ramp logic-bench test check crossings linearity flow gate-level driver-timing power-blocks clean
 
 all: build/encoder.vvp layout
 
@@ -90,6 +90,13 @@ linearity: build/encoder.vvp layout build/.deps
 # The encoder through the stock OpenROAD flow, then the slack and violations of the routed block
 flow:
 	flow/run.sh
+
+# Outside CI: the routed netlist of make flow in Icarus with SDF at each Liberty corner, and a decision
+# edge swept across clk at every code step (FLOW_WORK names another flow folder)
+FLOW_WORK ?= build/flow
+
+gate-level:
+	flow/gate_level.sh $(FLOW_WORK)
 
 # Outside CI: the drivers' delays and loads that flow/encoder.sdc takes, from the whole stage at each
 # slow corner (DRIVER_CORNERS=ss_cold for one). The SDC takes the worst of them.
