@@ -125,7 +125,7 @@ Every clock edge is placed as below in each 50 ns cycle.
      - 22.0
    * - ph1 falls: the input switches open and the output short is released
      - 22.5
-   * - clk rises: the encoder registers ``therm``
+   * - clk rises: the encoder registers the DAC select decoded from ``therm``
      - 24.0
    * - ph2 rises: the DAC and Cf close the loop
      - 25.5
@@ -314,17 +314,20 @@ beside this datasheet.
 The encoder
 -----------
 
-The encoder registers the six decisions on the rising edge of ``clk`` and counts them into ``code``, which
-tolerates a bubble. The DAC select is decoded from the decisions ahead of its own six flops, so ``up``
-and ``dn`` leave the block straight from flops. Reset (``rst_n`` low) is asynchronous and sets mid code:
-``code`` = 3 and no unit selected.
+The encoder decodes the six decisions into the DAC select ahead of its own six flops, which take it on
+the rising edge of ``clk``, so ``up`` and ``dn`` leave the block straight from flops. ``code`` is summed
+from the same flops as 3 + Σ up − Σ dn, which equals the number of decisions above threshold for every
+word, bubbles included. Code and DAC select therefore come from one set of flops, and a decision edge
+near ``clk`` can't give a code that the DAC did not subtract. Reset (``rst_n`` low) is asynchronous and
+sets mid code: ``code`` = 3 and no unit selected.
 
 ``make flow`` takes the encoder through the stock OpenROAD flow on sky130hd with the slow (ss, 1.60 V,
 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty corners and no port buffers, and ``flow/timing.tcl`` then
-times the routed block with its extracted parasitics and a 5 % derate (early 0.95, late 1.05). The
-extraction uses the platform's one set of RC rules at both corners. The constraints in
-``flow/encoder.sdc`` follow the stage's timing, with the drivers' figures from ``make driver-timing``
-(the whole stage at ss_hot, deck ``flow/driver_timing.sp``):
+times the routed block with its extracted parasitics and a 5 % derate (early 0.95, late 1.05) at these
+two and at ss, 1.60 V, −40 °C, which is slower for this block than ss at 100 °C. The flow repairs
+against the first two only. The extraction uses the platform's one set of RC rules at every corner. The
+constraints in ``flow/encoder.sdc`` follow the stage's timing, with the worst of each driver figure
+from ``make driver-timing`` (the whole stage at ss_hot and ss_cold, deck ``flow/driver_timing.sp``):
 
 .. list-table::
    :header-rows: 1
@@ -336,11 +339,11 @@ extraction uses the platform's one set of RC rules at both corners. The constrai
      - 50 ns period, 0.1 ns edges
      - phases with 100 ps edges
    * - ``therm``
-     - valid 0.5 ns before ``clk``, held until 48 ns after it, 0.252 ns edges (20 to 80 %)
+     - valid 0.5 ns before ``clk``, held until 48 ns after it, 0.297 ns edges (20 to 80 %, ss_cold)
      - the comparators latch when ph1e falls, 2.0 ns before ``clk``
    * - ``up``, ``dn``
-     - valid 1.685 ns after ``clk``
-     - ph2 at 1.5 ns, ph2late 0.298 ns behind it, the mid-select NOR 0.113 ns
+     - valid 1.664 ns after ``clk``
+     - ph2 at 1.5 ns, ph2late 0.298 ns behind it (ss_hot), the mid-select NOR 0.134 ns (ss_cold)
    * - ``code``
      - valid 21.5 ns after ``clk``
      - drives nothing in the stage, and is taken with the residue when ph2 falls
@@ -348,14 +351,32 @@ extraction uses the platform's one set of RC rules at both corners. The constrai
      - released 36 ns after ``clk``
      - released 10 ns into the cycle in the transistor runs
    * - every output
-     - 40.6 fF load
+     - 40.6 fF load (ss_hot)
      - the drivers' gates and a 100 µm route
 
-The transistor runs model the routed encoder in d_cosim: a delay of 1.36 ns, and the 0.17 ns that the
-bridges and the 100 Ω outputs add, give 1.534 ns from ``clk`` to ``up1``, the routed clock-to-output
-delay at the slow corner. The later mid select then settles 0.153 ns before ph2late rises at ss_hot, and
-0.066 ns before it at ff_cold, where the slow corner's delay is kept (``make driver-timing``, and the same
-deck with ``--corner ff_cold``).
+The routed block (``signoff sim signoff/arnstage.toml flow --corner tt``) has its least setup slack,
+0.061 ns, at ss, −40 °C (0.139 ns at ss, 100 °C and 0.378 ns at ff), and its least hold slack, 0.464 ns,
+at ff. Its select reaches the pins 1.557 ns after ``clk`` at ss, −40 °C and 1.525 ns at ss, 100 °C.
+
+The transistor runs model the routed encoder in d_cosim: a delay of 1.39 ns, and the 0.174 ns that the
+bridges and the 100 Ω outputs add, give 1.564 ns from ``clk`` to ``up1``, just above the later of the two
+routed clock-to-select delays. The later mid select then settles 0.123 ns before ph2late rises at ss_hot,
+0.103 ns before it at ss_cold and 0.037 ns before it at ff_cold, where the slow corner's delay is kept
+(``make driver-timing DRIVER_CORNERS="ss_hot ss_cold ff_cold"``). Over the 100-cycle ramp at ff_cold the
+last select change comes at least 0.082 ns ahead of ph2late (``select_margin_ns`` of ``signoff sim
+signoff/arnstage.toml ramp --corner ff_cold``), so the select never changes while ph2late is high there.
+
+``make gate-level`` runs the routed netlist in Icarus with the cells' timing models and the late delays
+of an SDF that OpenSTA writes from the flow's extraction, once at each of the three Liberty corners. For
+every step between neighbouring codes, both ways, the one decision that changes moves from 0.6 ns before
+to 0.6 ns after the ``clk`` pin in 0.05 ns steps (300 cases). Ten nanoseconds later ``code`` − 3 must
+equal the DAC level of ``up`` and ``dn`` and be the old or the new code, with no unknown bit, and each
+step must take the old word at some offsets and the new one at others. Note that Icarus applies no timing
+checks, so a flop inside its setup window takes the value at its clock edge and never goes unknown, and
+that it cannot annotate the 28 wires to and from the block's ports (2 ps at most), which are dropped.
+On the routed block above no case splits at any corner, with the select 1.449, 1.481 and 0.499 ns after
+``clk`` (slow, cold and fast, not derated). The former encoder, which counted ``code`` from a second
+register of the decisions, split 69, 80 and 24 of the 300 cases when routed with the same constraints.
 
 The encoder's testbench (``benches/logic/encoder_tb.sv``) closes the loop through the real-number model
 with its default parameters. The model's decisions go into the encoder, and the encoder's ``up`` and

@@ -146,3 +146,26 @@ Encoder and flow
 - **Drivers' delays read on a wrong first decision.** The comparators hold no tap sample before the first
   ph2, so the first decision of a run is not the input's, and the mid select never switched where the
   timing deck expected it. ``flow/driver_timing.sp`` now keeps its first cycle as a warm-up.
+
+Encoder after the design review
+-------------------------------
+
+- **Code and DAC select split by a late decision.** ``code`` was counted from a register of the
+  decisions, while ``up`` and ``dn`` took the same decisions through an and2 or nor2 into flops of their
+  own. A decision edge that reached the pins between the two capture windows was taken by one set of
+  flops and not the other. On the routed netlist with SDF at ss, 1.60 V, 100 °C, a t4 fall 0.10 to
+  0.45 ns after the ``clk`` pin gave code 3 with DAC level +1, which leaves the residue a whole Vref away
+  from what the code tells the back end. The decision register is gone, and ``code`` is summed as
+  3 + Σ up − Σ dn from the six select flops. This equals the count for every word, and ``code`` has until
+  ph2 falls, so the adder behind the flops costs nothing. ``make gate-level`` now sweeps a decision edge
+  across ``clk`` at every code step on the routed netlist. It finds 69, 80 and 24 of 300 cases split at
+  the slow, cold and fast corners on the former RTL (routed with the new constraints), and none on the
+  new one.
+- **Flow's slow corner not the slowest.** The routed block was timed at ss, 100 °C only, but ss at
+  −40 °C is slower for it: the review found 0.115 ns of setup slack there against 0.156 ns, and a
+  clock-to-select delay of 1.558 ns against the 1.534 ns that d_cosim modelled. The drivers' deck at
+  ss_cold also gave a slower mid-select NOR (0.134 ns against 0.113 ns) and slower decision edges
+  (0.297 ns against 0.252 ns). ``flow/timing.tcl`` now times the routed block at ss, −40 °C as well, the
+  SDC takes the worst of each driver figure over ss_hot and ss_cold, and d_cosim takes its delay from the
+  later clock-to-select of the two slow corners. With the new RTL the block keeps 0.061 ns of setup slack
+  at ss, −40 °C, its select arrives 1.557 ns after ``clk`` there, and d_cosim takes 1.39 ns.

@@ -6,7 +6,7 @@ differential input, resolves it into a 3-bit code with six comparators, and ampl
 differential switched-capacitor stage (Cs = 4·Cf, about 1 pF a side, cap_mim_m3_1 units) around a
 folded-cascode OTA whose NMOS and PMOS cascodes are gain-boosted. A switched-capacitor CMFB holds the
 output common mode, and the encoder is registered SystemVerilog, co-simulated in ngspice through
-d_cosim. It runs from 1.8 V (1.62 to 1.98 V) over −40 to 85 °C.
+d_cosim. The encoder's code and DAC select come from one set of flops. It runs from 1.8 V (1.62 to 1.98 V) over −40 to 85 °C.
 
 ```
  vinp/vinn ──┬──► mdac: Cs, Cf, switches ◄── up/dn ◄── encoder (SV, d_cosim) ◄── clk, rst_n
@@ -43,11 +43,11 @@ in `doc/crossings.rst`.
 |---|---|---|
 | The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
-| The encoder's reset word written as the mid code (3) in place of its thermometer word | `tests/faults/encoder_reset_code.patch` | `logic_bench` (18 failures) |
+| The encoder's code summed from select units 1 and 2 only, as if the units were indexed from 1 | `tests/faults/encoder_code_sum.patch` | `logic_bench` (533 failures) |
 | Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (52.5 mV at tt) |
 
 The logic fault's figure comes from `make logic-bench` on a copy of the tree with the patch applied, after
-the DAC select was moved ahead of its own flops.
+code was summed from the select flops.
 
 ## Run time
 
@@ -116,7 +116,8 @@ installed from `requirements.txt` by the commands below.
 | `make logic-bench` | The encoder's self-checking bench around the model and its reset test, in Icarus |
 | `make linearity` | Outside CI: the `model` bench at each corner (`MODEL_CORNERS=tt,ss_hot` for fewer), then an 8192-point spectrum and a 10-bit code-density ramp on the model with each corner's fitted parameters, written to `doc/linearity.rst` |
 | `make flow` | The encoder through the stock OpenROAD flow into `build/flow/`, then its routed slack and violations (the `flow` bench) |
-| `make driver-timing` | Outside CI: the drivers' delays, the select load and the decision edges that `flow/encoder.sdc` takes, from the whole stage at ss_hot |
+| `make driver-timing` | Outside CI: the drivers' delays, the select load and the decision edges that `flow/encoder.sdc` takes, from the whole stage at ss_hot and ss_cold |
+| `make gate-level` | Outside CI: the routed netlist of `make flow` in Icarus with SDF at each Liberty corner, with a decision edge swept across `clk` at every code step |
 | `make crossings` | Outside CI: each block's shortest bench at the crossed corners `ss_cold_low` and `ff_hot_high`, written to `doc/crossings.rst` (`RAMP=1` adds the ramp at two input common modes) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
@@ -129,7 +130,7 @@ failing item is listed in `signoff/pending`, which CI prints.
 | `spice/` | One hand-written subcircuit a block or leaf cell, the OTA parent `ota.spice` and the stage parent `arnstage.spice` |
 | `layout/` | One Magic Tcl script a drawn cell, and the layout plot |
 | `rtl/` | The encoder and its d_cosim wrapper |
-| `flow/` | The encoder's OpenROAD configuration, constraints, sign-off timing script and the drivers' timing deck |
+| `flow/` | The encoder's OpenROAD configuration, constraints, sign-off timing and SDF scripts, the gate-level run and the drivers' timing deck |
 | `model/` | The real-number model of the stage and its two Icarus testbenches |
 | `benches/` | ngspice decks, one a figure group, shared pieces in `benches/lib/`, and the encoder's testbenches in `benches/logic/` |
 | `arnstage/` | Measurements on the records that the decks write, and the ramp plot |
