@@ -5,8 +5,9 @@ differential input, resolves it into a 3-bit code with six comparators, and ampl
 `4·Vin − (code − 3)·0.8 V` by four in a 20 ns amplify phase. The residue amplifier is a fully
 differential switched-capacitor stage (Cs = 4·Cf, about 1 pF a side, cap_mim_m3_1 units) around a
 folded-cascode OTA whose NMOS and PMOS cascodes are gain-boosted. A switched-capacitor CMFB holds the
-output common mode, and the encoder is registered SystemVerilog, co-simulated in ngspice through
-d_cosim. The encoder's code and DAC select come from one set of flops. It runs from 1.8 V (1.62 to 1.98 V) over −40 to 85 °C.
+output common mode. The encoder is registered SystemVerilog, co-simulated in ngspice through d_cosim,
+and its code and DAC select come from one set of flops. It runs from 1.8 V (1.62 to 1.98 V) over −40
+to 85 °C.
 
 ```
  vinp/vinn ──┬──► mdac: Cs, Cf, switches ◄── up/dn ◄── encoder (SV, d_cosim) ◄── clk, rst_n
