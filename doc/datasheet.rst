@@ -364,7 +364,11 @@ then takes random levels. In the last 64 cycles every 6-bit word is forced into 
 before them about one cycle in six gets a bubble between the model and the encoder. Reset is held for the
 first two cycles and asserted twice more, once in ph1 and once inside ph2. Every cycle the bench checks
 ``code``, ``up`` and ``dn`` against the DAC rule applied to the word that the flops took (or mid code in
-reset), the residue at the end of ph2 against the ideal transfer within 0.8 mV, and the residue within
-±0.8 V on every cycle without a bubble or reset. The reset test (``benches/logic/encoder_reset_tb.sv``)
+reset). It checks the residue held at ph2 falling against the ideal transfer within 0.8 mV, at the DAC
+level that the select carried when ph2 rose, and the residue within ±0.8 V on every cycle without a
+bubble or reset. The reset inside ph2 sets mid code while the DAC switches are closed, and the model then
+restarts its response from its present output towards the new level. That cycle has too little of the
+phase left to settle, so the bench counts and prints it and does not check its residue, and it fails if
+no such cycle occurred. The reset test (``benches/logic/encoder_reset_tb.sv``)
 clocks unknown decisions into the encoder, asserts reset between two edges and counts the output bits
 that are X or Z 1 ns after the assertion and 1 ns after the next ``clk`` edge.

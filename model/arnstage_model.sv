@@ -34,7 +34,10 @@ module arnstage_model #(
   real offsets[6];
   real sampled;
   real target;
+  real origin;      // output at which the present response started (V)
+  real input_part;  // bottom-plate swing that excites the doublet (V)
   real start;
+  int level;
 
   initial begin
     thresholds = '{-5.0 / 8.0, -3.0 / 8.0, -1.0 / 8.0, 1.0 / 8.0, 3.0 / 8.0, 5.0 / 8.0};
@@ -81,20 +84,43 @@ module arnstage_model #(
 
   // AMPLIFY
   // Vres = 4 (1 - GAIN_ERROR) (vin - d VREF (1 - DAC_ERROR) / 4) + OFFSET, from zero after the ph1 short.
+  function automatic real settled(input int d);
+    return 4.0 * (1.0 - GAIN_ERROR) * (sampled - d * VREF * (1.0 - DAC_ERROR) / 4.0) + OFFSET;
+  endfunction
+
+  function automatic real output_now();
+    return origin + response(target - origin, input_part, $realtime - start - DELAY);
+  endfunction
+
   always @(posedge ph2) begin
-    target = 4.0 * (1.0 - GAIN_ERROR) * (sampled - dac_level(up, dn) * VREF * (1.0 - DAC_ERROR) / 4.0)
-        + OFFSET;
+    level = dac_level(up, dn);
+    target = settled(level);
+    origin = 0.0;
+    input_part = 4.0 * sampled;
     start = $realtime;
     while (ph2) begin
-      vres = response(target, 4.0 * sampled, $realtime - start - DELAY);
+      vres = output_now();
       #(STEP);
     end
   end
 
+  // SELECT CHANGED INSIDE PH2
+  // A reset asserted inside ph2 sets mid code while the DAC switches are closed. The response then
+  // restarts from the present output towards the new level, excited by the swing of the DAC units.
+  always @(up, dn)
+    if (ph2 && dac_level(up, dn) != level) begin
+      origin = output_now();
+      input_part = -(dac_level(up, dn) - level) * VREF * (1.0 - DAC_ERROR);
+      level = dac_level(up, dn);
+      target = settled(level);
+      start = $realtime;
+      vres = origin;
+    end
+
   // HOLD
   // The next stage samples on ph2 falling, which may land between two updates, so the held value
   // is computed at that instant.
-  always @(negedge ph2) vres = response(target, 4.0 * sampled, $realtime - start - DELAY);
+  always @(negedge ph2) vres = output_now();
 
   // RESET
   always @(posedge ph1) vres = 0.0;

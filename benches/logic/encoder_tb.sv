@@ -118,9 +118,11 @@ module encoder_tb;
   int level_at_ph2;
   real sampled;
 
+  bit select_moved;  // up or dn changed while ph2 was high
+
   int failures = 0;
   int output_checks = 0, reset_checks = 0;
-  int residue_checks = 0, range_checks = 0;
+  int residue_checks = 0, range_checks = 0, moved_cycles = 0;
   int injected = 0;
   int codes_seen[7];
   bit words_seen[64];
@@ -175,7 +177,10 @@ module encoder_tb;
     check_outputs("ph2 rise");
     level_at_ph2 = held_in_reset ? 0 : $countones(registered) - 3;
     clean_at_ph2 = !held_in_reset && clean;
+    select_moved = 0;
   end
+
+  always @(up, dn) if (ph2) select_moved = 1;
 
   always @(negedge ph2) check_outputs("ph2 fall");
 
@@ -184,15 +189,24 @@ module encoder_tb;
   always @(posedge rst_n) #0.1 check_outputs("reset released");
 
   // RESIDUE CHECKS
-  // Every cycle must land on 4 vin - (code - 3) VREF. A cycle whose flops took the model's own
-  // word must also stay inside the back end's range.
+  // The residue held at ph2 falling must land on 4 vin - (code - 3) VREF for the code that the
+  // select carried when ph2 rose. A cycle whose select changed inside ph2 (a reset asserted there)
+  // has had too little of the phase left to settle, so it is counted and printed, not checked. A
+  // cycle whose flops took the model's own word must also stay inside the back end's range.
   always @(negedge ph2) begin
     real ideal;
     ideal = 4.0 * sampled - level_at_ph2 * VREF;
-    residue_checks++;
-    if (vres - ideal > SETTLE_LIMIT || ideal - vres > SETTLE_LIMIT)
-      fail($sformatf("residue %0.6f V, expected %0.6f V at level %0d", vres, ideal, level_at_ph2));
-    if (clean_at_ph2) begin
+    if (select_moved) begin
+      moved_cycles++;
+      $display("cycle %0d: select changed inside ph2, residue %0.6f V not checked (%0.6f V at level %0d, %0.6f V at level %0d)",
+               cycle, vres, ideal, level_at_ph2, 4.0 * sampled - ($countones(up) - $countones(dn)) * VREF,
+               $countones(up) - $countones(dn));
+    end else begin
+      residue_checks++;
+      if (vres - ideal > SETTLE_LIMIT || ideal - vres > SETTLE_LIMIT)
+        fail($sformatf("residue %0.6f V, expected %0.6f V at level %0d", vres, ideal, level_at_ph2));
+    end
+    if (clean_at_ph2 && !select_moved) begin
       range_checks++;
       if (vres > RESIDUE_RANGE || vres < -RESIDUE_RANGE)
         fail($sformatf("residue %0.6f V outside +-%0.1f V (vin %0.4f V)", vres, RESIDUE_RANGE,
@@ -209,6 +223,7 @@ module encoder_tb;
     if (injected == 0) fail("no injected word was registered");
     if (reset_checks == 0) fail("no output check fell in reset");
     if (range_checks == 0) fail("no residue range check ran");
+    if (moved_cycles == 0) fail("the reset inside ph2 never changed the select");
   endtask
 
   initial begin
@@ -216,6 +231,7 @@ module encoder_tb;
     check_coverage();
     $display("%0d cycles: %0d output checks (%0d in reset), %0d residue checks (%0d of range)", CYCLES,
              output_checks, reset_checks, residue_checks, range_checks);
+    $display("%0d cycles with the select changed inside ph2, residue not checked", moved_cycles);
     $display("%0d injected words registered", injected);
     $display("failures = %0d", failures);
     $finish(0);
