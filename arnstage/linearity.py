@@ -194,6 +194,9 @@ def document(results, commit):
         "The output word is (code − 3)·VREF/4 plus a quarter of the quantised residue.",
         "The DNL and INL leave out the two end codes, and the INL is taken against the line through its ends.",
         "",
+        "The agreement is the model's largest error against the transistors 20 ns into the amplify phase,",
+        "over the bench's held-out steps and over its fitted steps.",
+        "",
         f"Every figure below comes from the run of commit {commit}, made by ``make linearity``. Each corner's",
         "parameters are the figures printed by ``signoff sim signoff/arnstage.toml model --corner CORNER``,",
         f"whose run folders are ``{FOLDER}/CORNER``.",
@@ -204,9 +207,10 @@ def document(results, commit):
     ]
     if done:
         lines.append(table(
-            ["Corner", "Agreement 20 ns (mV)", "SNDR 1024 (dB)", f"SNDR {SPECTRUM_POINTS} (dB)", "DNL (LSB)",
-             "INL (LSB)", "Missing codes"],
-            [[r["corner"], f"{r['figures']['agreement_mv']:.3f}", f"{r['figures']['sndr_db']:.2f}",
+            ["Corner", "Held-out 20 ns (mV)", "Fitted 20 ns (mV)", "SNDR 1024 (dB)", f"SNDR {SPECTRUM_POINTS} (dB)",
+             "DNL (LSB)", "INL (LSB)", "Missing codes"],
+            [[r["corner"], f"{r['figures']['agreement_mv']:.3f}", f"{r['figures']['fit_agreement_mv']:.3f}",
+              f"{r['figures']['sndr_db']:.2f}",
               f"{r['sndr_db']:.2f}", f"{r['dnl_lsb']:.3f}", f"{r['inl_lsb']:.3f}", r["missing"]] for r in done]))
         lines += ["", "The fitted parameters, as the bench printed them:", ""]
         lines.append(table(

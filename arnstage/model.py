@@ -17,8 +17,11 @@ DOWN = ["v(dn1)", "v(dn2)", "v(dn3)"]
 STAGE_VECTORS = [PH1E, PH2, VIN, VOUT] + UP + DOWN
 COMP_VECTORS = [comp.CLKC, comp.VIN, comp.VREF, comp.Q]
 
-# Cycle 0 of the stage deck only warms the CMFB up.
+# Cycle 0 of the stage deck only warms the CMFB up. The next FITTED cycles are fitted, and the last
+# HELD_OUT cycles are kept out of the fit and judged.
 WARM_UP = 1
+FITTED = 11
+HELD_OUT = 7
 PHASE_NS = 20.0
 INSTANTS_NS = (5.0, 10.0, 20.0)
 SAMPLE_NS = 0.05
@@ -55,8 +58,9 @@ def amplify_phases(columns):
         t = np.arange(0.0, PHASE_NS + SAMPLE_NS / 2, SAMPLE_NS)
         v = measure.sample(time, columns[VOUT], rise + t * 1e-9)
         steps.append((stagemodel.Step(vin, sum(up) - sum(down), t, v), up, down))
-    if len(steps) < 3:
-        raise measure.MeasureError(f"{len(steps)} amplify phases after the warm-up, too few to fit")
+    if len(steps) != FITTED + HELD_OUT:
+        raise measure.MeasureError(f"{len(steps)} amplify phases after the warm-up, where the deck has "
+                                   f"{FITTED} to fit and {HELD_OUT} to judge")
     return steps
 
 
@@ -112,11 +116,22 @@ def agreement(measured, modelled):
     return {instant: 1e3 * measure.worst(modelled[:, k] - measured[:, k]) for k, instant in enumerate(INSTANTS_NS)}
 
 
-def figures(fitted, comparator_offset, worst, sndr):
+def split_agreement(measured, modelled):
+    """Agreement over the held-out steps, which the rows judge, and over the fitted steps."""
+    if len(measured) != FITTED + HELD_OUT or len(modelled) != len(measured):
+        raise measure.MeasureError(f"{len(measured)} measured and {len(modelled)} modelled steps, where the deck "
+                                   f"has {FITTED + HELD_OUT}")
+    return agreement(measured[FITTED:], modelled[FITTED:]), agreement(measured[:FITTED], modelled[:FITTED])
+
+
+def figures(fitted, comparator_offset, held_out, own, sndr):
     return {
-        "agreement_mv": worst[20.0],
-        "agreement5_mv": worst[5.0],
-        "agreement10_mv": worst[10.0],
+        "agreement_mv": held_out[20.0],
+        "agreement5_mv": held_out[5.0],
+        "agreement10_mv": held_out[10.0],
+        "fit_agreement_mv": own[20.0],
+        "fit_agreement5_mv": own[5.0],
+        "fit_agreement10_mv": own[10.0],
         "sndr_db": sndr,
         "gain_error_pct": 100.0 * fitted.GAIN_ERROR,
         "dac_error_pct": 100.0 * fitted.DAC_ERROR,
@@ -137,23 +152,25 @@ def evaluate(folder, stage, comparator):
     comparator_offset = 1e-3 * comp.figures(read_record(comparator, COMP_VECTORS))["offset_mv"]
 
     # Fit
-    fitted = stagemodel.fit([step for step, _, _ in phases])
+    fitted = stagemodel.fit([step for step, _, _ in phases[:FITTED]])
     parameters = sv_parameters(fitted, comparator_offset)
 
     # Model against transistors
+    # The rows judge the held-out steps only. The fitted steps are printed beside them.
     measured = np.array([np.interp(INSTANTS_NS, step.t, step.v) for step, _, _ in phases])
     modelled = model_steps(folder, parameters, phases)
-    worst = agreement(measured, modelled)
+    held_out, own = split_agreement(measured, modelled)
     with open(folder / "model_agreement.txt", "w") as table:
-        table.write("vin level " + " ".join(f"spice{t:g} model{t:g}" for t in INSTANTS_NS) + "\n")
-        for (step, _, _), spice, model in zip(phases, measured, modelled):
+        table.write("set vin level " + " ".join(f"spice{t:g} model{t:g}" for t in INSTANTS_NS) + "\n")
+        for k, ((step, _, _), spice, model) in enumerate(zip(phases, measured, modelled)):
             pairs = " ".join(f"{a:.6f} {b:.6f}" for a, b in zip(spice, model))
-            table.write(f"{step.vin:.5f} {step.level:+d} {pairs}\n")
+            kind = "fitted" if k < FITTED else "held"
+            table.write(f"{kind} {step.vin:.5f} {step.level:+d} {pairs}\n")
 
     # Spectrum with an ideal back end
     codes, residues = model_record(folder, parameters, sine(SINE_POINTS, SINE_CYCLES, SINE_AMPLITUDE), "sine")
     sndr = converter.sndr_db(words(codes, residues), SINE_CYCLES)
-    return figures(fitted, comparator_offset, worst, sndr)
+    return figures(fitted, comparator_offset, held_out, own, sndr)
 
 
 def main():

@@ -13,15 +13,17 @@ from arnstage.simulate import SimulationError, icarus, ngspice
 
 from conftest import CASES, ROOT, pulse, write_record
 
-# Input and DAC level of each fitted cycle of benches/model_stage.sp
-CYCLES = [(0.025, 0), (-0.025, 0), (0.1, 0), (-0.1, 0), (0.2, 0), (-0.2, 0),
-          (0.65, 3), (-0.55, -3), (0.45, 2), (-0.35, -2), (0.3, 1), (-0.3, -1)]
+# Input and DAC level of each cycle of benches/model_stage.sp after the warm-up, fitted ones first
+CYCLES = [(-0.1, 0), (0.2, 0), (0.65, 3), (-0.55, -3), (0.45, 2), (-0.35, -2), (-0.3, -1),
+          (0.58, 2), (-0.58, -2), (0.42, 3), (-0.42, -3),
+          (0.78, 3), (-0.78, -3), (0.22, 2), (-0.38, -1), (0.02, 1), (-0.18, 0), (0.52, 3)]
+FITTED = CYCLES[:model.FITTED]
 
 KNOWN = stagemodel.Parameters(GAIN_ERROR=0.0012, DAC_ERROR=0.0006, OFFSET=-0.4e-3, TAU=1.4, SLEW=0.55,
                               DELAY=0.3, DOUBLET=0.004, DOUBLET_TAU=6.0, DOUBLET_INPUT=0.002)
 
 
-def steps_of(p, cycles=CYCLES):
+def steps_of(p, cycles=FITTED):
     t = np.arange(0.0, 20.0 + 0.025, 0.05)
     return [stagemodel.Step(vin, level, t, stagemodel.waveform(vin, level, t, p)) for vin, level in cycles]
 
@@ -63,7 +65,7 @@ def test_fit_returns_known_parameters():
     assert fitted.DAC_ERROR == pytest.approx(0.0006, abs=2e-6)
     assert fitted.OFFSET == pytest.approx(-0.4e-3, abs=1e-6)
     t = np.array([5.0, 10.0, 20.0])
-    for vin, level in CYCLES:
+    for vin, level in FITTED:
         assert stagemodel.waveform(vin, level, t, fitted) == pytest.approx(
             stagemodel.waveform(vin, level, t, KNOWN), abs=2e-6)
 
@@ -86,7 +88,7 @@ def test_fit_keeps_signs(sign):
 
 def test_fit_needs_several_dac_levels():
     with pytest.raises(stagemodel.FitError):
-        stagemodel.fit(steps_of(KNOWN, CYCLES[:6]))
+        stagemodel.fit(steps_of(KNOWN, [(-0.1, 0), (0.2, 0), (0.025, 0), (-0.2, 0)]))
 
 
 def test_fit_refuses_non_finite_samples():
@@ -104,6 +106,23 @@ def test_agreement_is_the_worst_magnitude_in_both_orders():
     backward = model.agreement(measured[::-1], modelled[::-1])
     assert forward == backward
     assert forward == pytest.approx({5.0: 3.0, 10.0: 0.4, 20.0: 0.02})
+
+
+@pytest.mark.parametrize("row, judged", [(model.FITTED, "held_out"), (model.FITTED - 1, "fitted")])
+def test_rows_judge_the_held_out_steps_only(row, judged):
+    measured = np.zeros((len(CYCLES), 3))
+    modelled = np.full((len(CYCLES), 3), 1e-6)
+    modelled[row] = [4e-3, -2e-3, 1e-3]
+    held_out, fitted = model.split_agreement(measured, modelled)
+    large = {5.0: 4.0, 10.0: 2.0, 20.0: 1.0}
+    small = {5.0: 1e-3, 10.0: 1e-3, 20.0: 1e-3}
+    assert held_out == pytest.approx(large if judged == "held_out" else small)
+    assert fitted == pytest.approx(large if judged == "fitted" else small)
+
+
+def test_agreement_of_a_short_table_fails():
+    with pytest.raises(model.measure.MeasureError):
+        model.split_agreement(np.zeros((model.FITTED, 3)), np.zeros((model.FITTED, 3)))
 
 
 # SV MODEL
@@ -152,6 +171,14 @@ def test_amplify_phases_read_inputs_levels_and_residues(tmp_path):
             stagemodel.waveform(vin, level, np.array([10.0]), KNOWN)[0], abs=2e-4)
 
 
+def test_stage_record_without_its_last_cycle_fails(tmp_path):
+    stage_record(tmp_path / "model_stage.dat")
+    columns = read_record(tmp_path / "model_stage.dat", model.STAGE_VECTORS)
+    keep = columns["time"] < 50e-9 * len(CYCLES)
+    with pytest.raises(model.measure.MeasureError):
+        model.amplify_phases({name: values[keep] for name, values in columns.items()})
+
+
 def test_a_unit_selected_both_ways_fails(tmp_path):
     stage_record(tmp_path / "model_stage.dat")
     columns = read_record(tmp_path / "model_stage.dat", model.STAGE_VECTORS)
@@ -182,7 +209,8 @@ def test_bench_outside_signoff_fails():
 
 
 # LINEARITY INPUTS
-PRINTED = ("model tt: agreement_mv=0.1068, agreement5_mv=3.729, agreement10_mv=0.4789, sndr_db=61.56, "
+PRINTED = ("model tt: agreement_mv=0.1068, agreement5_mv=3.729, agreement10_mv=0.4789, fit_agreement_mv=0.1, "
+           "fit_agreement5_mv=4.2, fit_agreement10_mv=0.98, sndr_db=61.56, "
            "gain_error_pct=0.12, dac_error_pct=0.06, offset_mv=-0.4, tau_ns=1.4, slew_v_per_ns=0.55, "
            "delay_ns=0.3, doublet_pct=0.4, doublet_tau_ns=6, doublet_input_pct=0.2, comp_offset_mv=-2.749")
 
@@ -246,3 +274,16 @@ def test_missing_include_fails(tmp_path):
     deck, run = tiny_deck(tmp_path, ".include nowhere.inc")
     with pytest.raises(SimulationError):
         ngspice(deck, run, tmp_path / "header.spice", tmp_path / "cells.spice", "tiny.dat")
+
+
+def test_select_change_inside_ph2_restarts_from_the_present_output(tmp_path):
+    change = 10.005
+    output = icarus("model_restart_tb", [model.MODEL / "arnstage_model.sv", CASES / "model_restart_tb.sv"],
+                    tmp_path, {"CHANGE": change})
+    values = dict(line.split() for line in output.splitlines() if line.split()[0] in ("restart", "held"))
+    p = replace(KNOWN, GAIN_ERROR=0.0, DAC_ERROR=0.0, OFFSET=0.0)
+    origin = stagemodel.waveform(0.1, 1, np.array([change]), p)[0]
+    expected = origin + stagemodel.response(0.4 - origin, 0.8, np.array([20.0 - change - 0.3]), p)[0]
+    assert float(values["restart"]) == pytest.approx(origin, abs=1e-7)
+    assert float(values["held"]) == pytest.approx(expected, abs=1e-7)
+    assert abs(expected - stagemodel.waveform(0.1, 1, np.array([20.0]), p)[0]) > 0.5
