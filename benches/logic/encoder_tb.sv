@@ -195,12 +195,14 @@ module encoder_tb;
   // cycle whose flops took the model's own word must also stay inside the back end's range.
   always @(negedge ph2) begin
     real ideal;
+    int level_now;
     ideal = 4.0 * sampled - level_at_ph2 * VREF;
     if (select_moved) begin
       moved_cycles++;
-      $display("cycle %0d: select changed inside ph2, residue %0.6f V not checked (%0.6f V at level %0d, %0.6f V at level %0d)",
-               cycle, vres, ideal, level_at_ph2, 4.0 * sampled - ($countones(up) - $countones(dn)) * VREF,
-               $countones(up) - $countones(dn));
+      level_now = $countones(up) - $countones(dn);
+      $display("cycle %0d: select changed inside ph2, residue %0.6f V not checked", cycle, vres);
+      $display("  ideal %0.6f V at level %0d when ph2 rose, %0.6f V at level %0d when it fell", ideal,
+               level_at_ph2, 4.0 * sampled - level_now * VREF, level_now);
     end else begin
       residue_checks++;
       if (vres - ideal > SETTLE_LIMIT || ideal - vres > SETTLE_LIMIT)
