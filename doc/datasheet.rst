@@ -304,8 +304,11 @@ The real-number model (``model/arnstage_model.sv``) samples the input and latche
 their offsets when ph1e falls, subtracts the DAC level, and amplifies the residue with a static gain
 error, an offset, a DAC-step error, a delay, a slew that follows tanh of the remaining error, linear
 settling with TAU and a doublet. The ``model`` bench fits these at each corner from a whole-stage run of
-residue steps of both signs (0.1, 0.4 and 0.8 V at mid code, and every DAC level) and one comparator run,
-then runs the model in Icarus through the same steps. The fitted doublet is not the booster doublet: at
+11 residue steps of both signs (0.4 and 0.8 V at mid code, 0.2 to 0.4 V at ±1 to ±3, and ±0.72 V at ±2
+and ±3) and one comparator run. It then runs the model in Icarus through these and through 7 held-out
+steps of the same run, among them the ramp's ends (±0.78 V at ±3) and ±0.72 V residues at levels +2, +1,
+0 and −1, and the agreement rows read the held-out steps only. If the DAC select changes inside ph2 (a
+reset asserted there), the model restarts its response from its present output. The fitted doublet is not the booster doublet: at
 several corners it sits on its bound with a time constant near TAU and shapes the main settling, and the
 slow tail of 0.1 to 0.2 mV after 12 ns stays below what the fit resolves. The long records (an 8192-point
 spectrum and a 10-bit code-density ramp) are run by ``make linearity`` and reported in the linearity note

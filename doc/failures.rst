@@ -127,6 +127,39 @@ Real-number model
   ±50 % bound with a time constant near TAU, where it shapes the main settling like a second pole. The
   slow tail of 0.1 to 0.2 mV seen after 12 ns stays below what these fits resolve, so ``doublet_pct``
   and ``doublet_tau_ns`` must not be read as the booster doublet.
+- **Agreement read on the fitted steps.** The rows were read on the 12 steps that the fit used, at the
+  instants it weighted most. On 12 other steps within the stage's range the same fit missed by far more:
+  11.7, 4.17 and 0.484 mV at 5, 10 and 20 ns at ss_hot, against 4.29, 0.79 and 0.142 mV on the fitted
+  steps. The worst were the ends of the ramp (±0.78 V at ±3) and ±0.72 V residues in the redundancy
+  region. The deck now holds 11 fitted steps, four of them ±0.72 V residues at ±2 and ±3, and 7 held-out
+  steps that include the ramp's ends and ±0.72 V residues at levels +2, +1, 0 and −1. The rows read the
+  held-out steps only, and the fitted steps are printed beside them (``fit_agreement*_mv``).
+- **Held-out steps missed at 5 and 10 ns, and at 20 ns at ff_hot.** Three attempts were recorded.
+
+  1. The equations above, fitted to the new set (``signoff sim signoff/arnstage.toml model --corner C
+     -j 1`` at each corner, commit f93c5a7). Held-out steps at 20, 5 and 10 ns: 0.124, 22.8 and 2.77 mV
+     at tt, 0.289, 6.06 and 2.84 mV at ss_hot, 0.205, 7.35 and 0.989 mV at ss_cold, 0.195, 4.54 and
+     1.38 mV at ff_cold, 0.523, 15.9 and 1.89 mV at ff_hot. The worst step is always +0.78 V or −0.78 V
+     at ±3.
+  2. New equations, fitted outside the bench to all 28 steps of a trial run at tt (the 16 steps of a
+     first fit set and 12 held-out ones), so each figure is the worst error on fitted steps. A
+     feed-through kick on the output, excited by the input and the residue and decaying on its own, with
+     the amplifier slewing as tanh of the error it sees on the kicked output, gave 12.3 mV at 5 ns. A
+     residue that reaches the amplifier in two parts, the input's fast and the DAC's slower, through a
+     feed-forward path, gave 6.4 mV on its own 16 fitted steps but 22.2 mV on the held-out ones. Separate
+     time constants for the doublets of the input and the residue gave 10.8 mV, and an input excitation
+     that saturates (tanh with a fitted knee) ran its knee to the bound and gave 13.4 mV. The equations
+     in use give 13.4 mV on the same 28 steps, so none was kept.
+  3. A heavier weight on the 20 ns instant, which the binding row reads: three times gave 0.485 mV at
+     ff_hot and ten times 0.480 mV, with 0.34 mV or less at the other corners, on the held-out steps of
+     the runs in 1. It was not kept, because it was chosen after the held-out figure at ff_hot was seen,
+     and a margin of 0.015 mV chosen that way says little.
+
+  The cause is the output's first move the wrong way. In the first 0.4 ns it is about −0.3·vin at every
+  level, and it saturates near 0.18 V. At codes away from mid the output then stays there longer: a
+  0.72 V residue crosses zero about 0.75, 1.0, 1.55 and 1.95 ns after ph2 at levels 0, 1, 2 and 3 at tt. One set
+  of parameters in these forms does not follow that. The three rows stay in ``signoff/pending`` with the
+  figures of attempt 1.
 
 Encoder and flow
 ----------------

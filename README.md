@@ -86,6 +86,10 @@ more than the CPU time.
 | `cmloop` | 5 | 1.0 | 0.4 |
 | All | 102 | 193.3 | |
 
+The `model` bench, with its held-out steps, took 148 to 176 CPU-seconds a corner on its own
+(`signoff sim signoff/arnstage.toml model --corner C -j 1` at each corner, user and system time from
+`/usr/bin/time`, with other simulations sharing the machine), within its budget of three minutes.
+
 The planted circuit fault took under two minutes of wall time and `signoff/ota.toml` under half a minute.
 At two runs at a time, as on a two-core machine, the run comes to about 85 minutes, an estimate from the
 CPU time.
@@ -98,7 +102,10 @@ drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossin
 resistors and capacitors, which is listed. The whole CI run of 506fe81 took 162 CPU-minutes,
 within the budget of 200. The real-number model with its `model` bench (`doc/linearity.rst` for the
 long records), the encoder's self-checking bench and reset test, its OpenROAD flow, and the model and
-logic faults are in place. The datasheet is not finished. Each open item is a row of `signoff/pending`.
+logic faults are in place. The model's agreement rows are read on steps that the fit does not use, and
+there the model misses all three: 22.8 mV at 5 ns (tt), 2.84 mV at 10 ns (ss_hot) and 0.523 mV at 20 ns
+(ff_hot), worst at the ends of the ramp. The attempts are in `doc/failures.rst`. The datasheet is not
+finished. Each open item is a row of `signoff/pending`.
 
 ## Running it
 
