@@ -83,7 +83,7 @@ def settling_plot(runs, picture):
     for index, (corner, folder) in enumerate(runs):
         folder = Path(folder)
         phases = model.amplify_phases(read_record(folder / "model_stage.dat", model.STAGE_VECTORS))
-        steps = [step for step, _, _ in phases]
+        steps = [step for step, _, _ in phases[:model.FITTED]]
         fitted = stagemodel.fit(steps)
         step = max(steps, key=lambda s: (s.level == 0, s.vin))
         final = stagemodel.target(step.vin, step.level, fitted)
@@ -91,7 +91,7 @@ def settling_plot(runs, picture):
         axis.semilogy(step.t, 1e3 * np.abs(step.v - final), color=colour, label=f"{corner} transistors")
         modelled = stagemodel.waveform(step.vin, step.level, step.t, fitted)
         axis.semilogy(step.t, 1e3 * np.abs(modelled - final), "--", color=colour, linewidth=0.9)
-        table = np.loadtxt(folder / "model_agreement.txt", skiprows=1, ndmin=2)
+        table = np.loadtxt(folder / "model_agreement.txt", skiprows=1, usecols=range(1, 9), ndmin=2)
         row = table[np.argmin(np.abs(table[:, 0] - step.vin) + 10 * np.abs(table[:, 1] - step.level))]
         instants = np.array(model.INSTANTS_NS)
         axis.semilogy(instants, 1e3 * np.abs(row[3::2] - final), "o", color=colour, markersize=4)
