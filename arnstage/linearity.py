@@ -107,11 +107,21 @@ def long_records(parameters):
     }
 
 
+MISSED_ROW = re.compile(r"^row (?P<name>\S+), missed\b", re.MULTILINE)
+
+
+def missed_rows(run):
+    """Rows that the run missed. signoff sim exits with 1 for these, and for a bench that failed."""
+    missed = MISSED_ROW.findall(run["output"])
+    if run["exit"] == 0 or (run["exit"] == 1 and missed):
+        return missed
+    raise LinearityError(f"signoff sim exited with {run['exit']}")
+
+
 def measure_corner(run):
     result = dict(run)
     try:
-        if run["exit"] != 0:
-            raise LinearityError(f"signoff sim exited with {run['exit']}")
+        result["missed"] = missed_rows(run)
         result["figures"] = printed_figures(run)
         result.update(long_records(fitted(result["figures"])))
     except (LinearityError, SimulationError, converter.ConverterError) as error:
@@ -212,6 +222,9 @@ def document(results, commit):
             [[r["corner"], f"{r['figures']['agreement_mv']:.3f}", f"{r['figures']['fit_agreement_mv']:.3f}",
               f"{r['figures']['sndr_db']:.2f}",
               f"{r['sndr_db']:.2f}", f"{r['dnl_lsb']:.3f}", f"{r['inl_lsb']:.3f}", r["missing"]] for r in done]))
+        missed = [f"{r['corner']} ({', '.join(r['missed'])})" for r in done if r["missed"]]
+        if missed:
+            lines += ["", "The runs missed these rows, which ``signoff/pending`` lists: " + "; ".join(missed) + "."]
         lines += ["", "The fitted parameters, as the bench printed them:", ""]
         lines.append(table(
             ["Corner"] + [name for name, _, _ in PARAMETERS] + ["comp_offset_mv"],

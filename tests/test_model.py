@@ -222,6 +222,21 @@ def test_parameters_from_printed_figures():
     assert parameters == pytest.approx(expected, rel=1e-9, abs=1e-15)
 
 
+@pytest.mark.parametrize("status, rows, missed", [
+    (0, "row model_agreement, met on the schematic: 0.1 mV (at most 0.5) at tt\n", []),
+    (1, "row model_agreement_5ns, missed on the schematic: 22.8 mV (at most 5) at tt\n"
+        "row model_agreement, met on the schematic: 0.1 mV (at most 0.5) at tt\n", ["model_agreement_5ns"]),
+])
+def test_missed_rows_are_listed(status, rows, missed):
+    assert linearity.missed_rows({"exit": status, "output": PRINTED + "\n" + rows}) == missed
+
+
+@pytest.mark.parametrize("status, rows", [(1, "row model_agreement, met on the schematic\n"), (2, "")])
+def test_failed_bench_run_fails(status, rows):
+    with pytest.raises(linearity.LinearityError):
+        linearity.missed_rows({"exit": status, "output": PRINTED + "\n" + rows})
+
+
 def test_figures_of_another_corner_are_not_taken():
     with pytest.raises(linearity.LinearityError):
         linearity.printed_figures({"corner": "ss_hot", "output": PRINTED})
