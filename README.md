@@ -44,10 +44,12 @@ in `doc/crossings.rst`.
 | The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
 | The encoder's reset word written as the mid code (3) in place of its thermometer word | `tests/faults/encoder_reset_code.patch` | `logic_bench` (18 failures) |
-| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (52.5 mV at tt) |
+| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (33.2 mV at tt), only because the output clips: the fit would absorb a gain change within the swing |
 
 The logic fault's figure comes from `make logic-bench` on a copy of the tree with the patch applied, after
-the DAC select was moved ahead of its own flops.
+the DAC select was moved ahead of its own flops. The model fault's figure comes from
+`signoff sim signoff/arnstage.toml model --corner tt -j 1` on a copy of the tree with its patch applied,
+with the rows read on the held-out steps.
 
 ## Run time
 
