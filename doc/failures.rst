@@ -151,15 +151,15 @@ Real-number model
      that saturates (tanh with a fitted knee) ran its knee to the bound and gave 13.4 mV. The equations
      in use give 13.4 mV on the same 28 steps, so none was kept.
   3. A heavier weight on the 20 ns instant, which the binding row reads: three times gave 0.485 mV at
-     ff_hot and ten times 0.480 mV, with 0.34 mV or less at the other corners, on the held-out steps of
-     the runs in 1. It was not kept, because it was chosen after the held-out figure at ff_hot was seen,
+     ff_hot and ten times 0.480 mV, with 0.34 mV or less at the other corners (three times), on the
+     held-out steps of the runs in 1. It was not kept, because it was chosen after the held-out figure at ff_hot was seen,
      and a margin of 0.015 mV chosen that way says little.
 
   The cause is the output's first move the wrong way. In the first 0.4 ns it is about −0.3·vin at every
   level, and it saturates near 0.18 V. At codes away from mid the output then stays there longer: a
-  0.72 V residue crosses zero about 0.75, 1.0, 1.55 and 1.95 ns after ph2 at levels 0, 1, 2 and 3 at tt. One set
-  of parameters in these forms does not follow that. The three rows stay in ``signoff/pending`` with the
-  figures of attempt 1.
+  0.72 V residue crosses zero about 0.75, 1.0, 1.55 and 1.95 ns after ph2 at levels 0, 1, 2 and 3 at
+  tt. One set of parameters in these forms does not follow that. The three rows stay in
+  ``signoff/pending`` with the figures of attempt 1.
 
 Encoder and flow
 ----------------
