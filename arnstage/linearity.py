@@ -107,11 +107,21 @@ def long_records(parameters):
     }
 
 
+MISSED_ROW = re.compile(r"^row (?P<name>\S+), missed\b", re.MULTILINE)
+
+
+def missed_rows(run):
+    """Rows that the run missed. signoff sim exits with 1 for these, and for a bench that failed."""
+    missed = MISSED_ROW.findall(run["output"])
+    if run["exit"] == 0 or (run["exit"] == 1 and missed):
+        return missed
+    raise LinearityError(f"signoff sim exited with {run['exit']}")
+
+
 def measure_corner(run):
     result = dict(run)
     try:
-        if run["exit"] != 0:
-            raise LinearityError(f"signoff sim exited with {run['exit']}")
+        result["missed"] = missed_rows(run)
         result["figures"] = printed_figures(run)
         result.update(long_records(fitted(result["figures"])))
     except (LinearityError, SimulationError, converter.ConverterError) as error:
@@ -194,6 +204,9 @@ def document(results, commit):
         "The output word is (code − 3)·VREF/4 plus a quarter of the quantised residue.",
         "The DNL and INL leave out the two end codes, and the INL is taken against the line through its ends.",
         "",
+        "The agreement is the model's largest error against the transistors 20 ns into the amplify phase,",
+        "over the bench's held-out steps and over its fitted steps.",
+        "",
         f"Every figure below comes from the run of commit {commit}, made by ``make linearity``. Each corner's",
         "parameters are the figures printed by ``signoff sim signoff/arnstage.toml model --corner CORNER``,",
         f"whose run folders are ``{FOLDER}/CORNER``.",
@@ -204,10 +217,14 @@ def document(results, commit):
     ]
     if done:
         lines.append(table(
-            ["Corner", "Agreement 20 ns (mV)", "SNDR 1024 (dB)", f"SNDR {SPECTRUM_POINTS} (dB)", "DNL (LSB)",
-             "INL (LSB)", "Missing codes"],
-            [[r["corner"], f"{r['figures']['agreement_mv']:.3f}", f"{r['figures']['sndr_db']:.2f}",
+            ["Corner", "Held-out 20 ns (mV)", "Fitted 20 ns (mV)", "SNDR 1024 (dB)", f"SNDR {SPECTRUM_POINTS} (dB)",
+             "DNL (LSB)", "INL (LSB)", "Missing codes"],
+            [[r["corner"], f"{r['figures']['agreement_mv']:.3f}", f"{r['figures']['fit_agreement_mv']:.3f}",
+              f"{r['figures']['sndr_db']:.2f}",
               f"{r['sndr_db']:.2f}", f"{r['dnl_lsb']:.3f}", f"{r['inl_lsb']:.3f}", r["missing"]] for r in done]))
+        missed = [f"{r['corner']} ({', '.join(r['missed'])})" for r in done if r["missed"]]
+        if missed:
+            lines += ["", "The runs missed these rows, which ``signoff/pending`` lists: " + "; ".join(missed) + "."]
         lines += ["", "The fitted parameters, as the bench printed them:", ""]
         lines.append(table(
             ["Corner"] + [name for name, _, _ in PARAMETERS] + ["comp_offset_mv"],

@@ -304,8 +304,11 @@ The real-number model (``model/arnstage_model.sv``) samples the input and latche
 their offsets when ph1e falls, subtracts the DAC level, and amplifies the residue with a static gain
 error, an offset, a DAC-step error, a delay, a slew that follows tanh of the remaining error, linear
 settling with TAU and a doublet. The ``model`` bench fits these at each corner from a whole-stage run of
-residue steps of both signs (0.1, 0.4 and 0.8 V at mid code, and every DAC level) and one comparator run,
-then runs the model in Icarus through the same steps. The fitted doublet is not the booster doublet: at
+11 residue steps of both signs (0.4 and 0.8 V at mid code, 0.2 to 0.4 V at ±1 to ±3, and ±0.72 V at ±2
+and ±3) and one comparator run. It then runs the model in Icarus through these and through 7 held-out
+steps of the same run, among them the ramp's ends (±0.78 V at ±3) and ±0.72 V residues at levels +2, +1,
+0 and −1, and the agreement rows read the held-out steps only. If the DAC select changes inside ph2 (a
+reset asserted there), the model restarts its response from its present output. The fitted doublet is not the booster doublet: at
 several corners it sits on its bound with a time constant near TAU and shapes the main settling, and the
 slow tail of 0.1 to 0.2 mV after 12 ns stays below what the fit resolves. The long records (an 8192-point
 spectrum and a 10-bit code-density ramp) are run by ``make linearity`` and reported in the linearity note
@@ -385,7 +388,11 @@ then takes random levels. In the last 64 cycles every 6-bit word is forced into 
 before them about one cycle in six gets a bubble between the model and the encoder. Reset is held for the
 first two cycles and asserted twice more, once in ph1 and once inside ph2. Every cycle the bench checks
 ``code``, ``up`` and ``dn`` against the DAC rule applied to the word that the flops took (or mid code in
-reset), the residue at the end of ph2 against the ideal transfer within 0.8 mV, and the residue within
-±0.8 V on every cycle without a bubble or reset. The reset test (``benches/logic/encoder_reset_tb.sv``)
+reset). It checks the residue held at ph2 falling against the ideal transfer within 0.8 mV, at the DAC
+level that the select carried when ph2 rose, and the residue within ±0.8 V on every cycle without a
+bubble or reset. The reset inside ph2 sets mid code while the DAC switches are closed, and the model then
+restarts its response from its present output towards the new level. That cycle has too little of the
+phase left to settle, so the bench counts and prints it and does not check its residue, and it fails if
+no such cycle occurred. The reset test (``benches/logic/encoder_reset_tb.sv``)
 clocks unknown decisions into the encoder, asserts reset between two edges and counts the output bits
 that are X or Z 1 ns after the assertion and 1 ns after the next ``clk`` edge.

@@ -45,10 +45,12 @@ in `doc/crossings.rst`.
 | The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
 | The encoder's code summed from select units 1 and 2 only, as if the units were indexed from 1 | `tests/faults/encoder_code_sum.patch` | `logic_bench` (533 failures) |
-| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (52.5 mV at tt) |
+| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (33.2 mV at tt), only because the output clips: the fit would absorb a gain change within the swing |
 
 The logic fault's figure comes from `make logic-bench` on a copy of the tree with the patch applied, after
-code was summed from the select flops.
+code was summed from the select flops. The model fault's figure comes from `signoff sim
+signoff/arnstage.toml model --corner tt -j 1` on a copy of the tree with its patch applied, with the rows
+read on the held-out steps.
 
 ## Run time
 
@@ -87,6 +89,10 @@ more than the CPU time.
 | `cmloop` | 5 | 1.0 | 0.4 |
 | All | 102 | 193.3 | |
 
+The `model` bench, with its held-out steps, took 148 to 176 CPU-seconds a corner on its own
+(`signoff sim signoff/arnstage.toml model --corner C -j 1` at each corner, user and system time from
+`/usr/bin/time`, with other simulations sharing the machine), within its budget of three minutes.
+
 The planted circuit fault took under two minutes of wall time and `signoff/ota.toml` under half a minute.
 At two runs at a time, as on a two-core machine, the run comes to about 85 minutes, an estimate from the
 CPU time.
@@ -99,7 +105,10 @@ drawn top cell meets its own row in `signoff/ota.toml`. Among the corner crossin
 resistors and capacitors, which is listed. The whole CI run of 506fe81 took 162 CPU-minutes,
 within the budget of 200. The real-number model with its `model` bench (`doc/linearity.rst` for the
 long records), the encoder's self-checking bench and reset test, its OpenROAD flow, and the model and
-logic faults are in place. The datasheet is not finished. Each open item is a row of `signoff/pending`.
+logic faults are in place. The model's agreement rows are read on steps that the fit does not use, and
+there the model misses all three: 22.8 mV at 5 ns (tt), 2.84 mV at 10 ns (ss_hot) and 0.523 mV at 20 ns
+(ff_hot), worst at the ends of the ramp. The attempts are in `doc/failures.rst`. The datasheet is not
+finished. Each open item is a row of `signoff/pending`.
 
 ## Running it
 
