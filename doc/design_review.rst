@@ -125,10 +125,11 @@ Second review
      - Nothing held the encoder to its 0.5 ns input and 1.5 ns output windows, so a slow encoder would
        pass the flow with positive slack and pass the transistor runs with zero-delay logic.
      - medium
-     - The encoder registers the decisions with no logic ahead of the flops and decodes after them. The
-       flow must constrain the thermometer inputs to arrive 0.5 ns before clk and the selects to be
-       valid 1.5 ns after it, less the driver delay.
-     - The flow (not built yet, listed in ``signoff/pending``). ``ramp`` prints ``select_margin_ns``.
+     - The flow constrains the thermometer inputs to arrive 0.5 ns before clk and the selects to be
+       valid 1.5 ns after it, less the drivers' delay, and the d_cosim delay of the transistor runs follows
+       the routed clock-to-select delay at the slowest corner.
+     - ``flow_setup`` and ``flow_hold``. ``ramp`` prints ``select_margin_ns``. The select is now decoded ahead
+       of its own flops (MR-1, MR-3), with the thermometer inputs still held to 0.5 ns before clk.
    * - SR-4
      - The next stage sampled on the edge that opens this stage's loop. A late sampler reads an output
        that is already moving.
@@ -255,3 +256,66 @@ reviewed once by reading the specification, the plan, the locked limits and the 
      - medium
      - Each bench timed once at five corners and given the coarsest step that agrees with a fine-step run.
      - The step checks and the CPU-minutes per bench in the README's run-time section.
+
+Review of the model and the encoder's timing
+--------------------------------------------
+
+The model, its bench and fault, and the move of the DAC select ahead of its own flops were reviewed once
+by a reviewer who had no part in them. The reviewer read the specification, the plan, the RTL, the flow
+files, the drivers and the model sources, and ran the flow, OpenSTA on the routed block at three Liberty
+corners, a gate-level run of the routed netlist with an SDF from its parasitics, the drivers' timing deck
+and a comparator decision deck at ss_cold, the ``model`` bench at ss_hot and ss_cold, and twelve further
+residue steps against the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR-1
+     - ``code`` came from the decision flops and the select from its own flops behind an and2 or nor2. A
+       decision edge 0.10 to 0.45 ns after the clk pin (routed netlist, ss_100C_1v60) was taken by one
+       set and not the other, giving code 3 with DAC level +1: the residue sits a whole Vref from what
+       the code says. At ss_cold this needs an overdrive of about 15 to 260 nV, roughly once in a million
+       samples (an estimate).
+     - high
+     - ``code`` is 3 + Σup − Σdn from the select flops, so code and DAC level come from one sample.
+     - ``make gate-level`` (outside CI), a decision edge swept from −0.6 to +0.6 ns around clk at every code
+       step on the routed netlist at the three Liberty corners: no case of 300 splits (69, 80 and 24 did on
+       the former RTL). ``logic_bench`` and the planted logic fault.
+   * - MR-2
+     - The model's agreement was judged on the steps that the fit used. Twelve other steps gave 11.7, 4.17
+       and 0.484 mV at 5, 10 and 20 ns at ss_hot (4.29, 0.79 and 0.142 mV on the fitted steps).
+     - medium
+     - The agreement rows are judged on steps that the fit does not use, and the fit set takes the
+       residues near ±0.72 V at codes away from mid.
+     - ``model_agreement``, ``model_agreement_5ns`` and ``model_agreement_10ns`` on seven held-out steps:
+       missed at 0.523 mV (ff_hot), 22.8 mV (tt) and 2.84 mV (ss_hot), and listed in ``signoff/pending`` with
+       three recorded attempts.
+   * - MR-3
+     - The flow's slow corner (ss, 100 °C) is not the slowest: at ss, −40 °C the setup slack is 0.115 ns
+       against 0.156 ns and the clock-to-select 1.558 ns against the 1.534 ns that d_cosim modelled. The
+       drivers are slower at ss_cold too.
+     - low
+     - The routed block is timed at ss, −40 °C as well, the SDC takes the worst drivers' figures of
+       ss_hot and ss_cold, and the d_cosim delay follows the slowest clock-to-select.
+     - ``flow_setup`` and ``flow_hold`` over ss 100 °C, ss −40 °C and ff −40 °C (0.061 ns of setup slack at
+       ss −40 °C). ``ramp`` at ff_cold, where the select changed 0.082 ns before ph2late rose.
+   * - MR-4
+     - A reset asserted inside ph2 changes the select while ph2late is high, but the model read the
+       select only when ph2 rose, and the encoder's bench compared the residue with the level at that
+       rise.
+     - low
+     - The model restarts its response from its present output when the select changes in ph2, and the
+       encoder's bench skips, counts and prints such cycles.
+     - ``logic_bench`` (one such cycle in its run), and ``tests/cases/model_restart_tb.sv``
+   * - MR-5
+     - The model fault (both feedback capacitors at half a unit) is caught only because the doubled
+       residue clips, which a linear gain can't follow.
+     - low
+     - The fault's note and the README say so.
+     - The ``faults`` check of ``signoff/arnstage.toml``

@@ -102,11 +102,18 @@ Five corners and the drawn OTA
   risers, equally far from both outputs. The net coupling fell to about 0.09 fF, and ``gain`` at tt gave
   0.020 %.
 - **No operating point at ss_cold_low.** Among the crossings, ``ota_dc`` and ``booster`` at ss,
-  1.62 V, −40 °C with low resistors and capacitors never reach their first analysis: gmin and source
-  stepping fail, and the transient operating point had not finished after 30 minutes. ``.nodeset`` values
-  from tt did not help the booster bench. The transient benches (``settle``, ``startup``) work at the same
-  corner, and so does ``cmloop``, whose operating point is found. The cause is not found yet, and the case
-  is listed in ``signoff/pending``.
+  1.62 V, −40 °C with low resistors and capacitors did not finish in 30 minutes. Three attempts are
+  recorded. (1) As written, every ``ac`` point needs gmin and then source stepping, and the run gave
+  93.7 to 97.4 dB over −0.8 to −0.2 V before it was stopped, so the OTA has its gain there. (2) ``.nodeset``
+  values from tt did not help the booster bench. (3) Where source stepping fails, ngspice's transient
+  operating point converges, but at −0.3 and −0.1 V it lands on a second equilibrium with 21 to 25 dB:
+  a single ``op`` at −0.3 V (7 s) shows the n side's PMOS-cascode booster output at 6 mV and the p side's
+  NMOS-cascode booster output at 1.59 V, both boosters at a rail with their cascodes in triode, and the
+  DC servo 1.27 V off its target. The transient benches start every phase from the ph1 short, and
+  ``settle``, ``startup`` and ``cmloop`` meet their rows at this corner, so the stage was not seen to enter
+  that state. The bench cause is the DC servo's Newton solve, and a guard against a railed booster (a
+  clamp or a start-up path) is not built. The case stays listed in ``signoff/pending`` with its best
+  figure.
 
 
 Real-number model
