@@ -209,3 +209,8 @@ Encoder after the design review
   SDC takes the worst of each driver figure over ss_hot and ss_cold, and d_cosim takes its delay from the
   later clock-to-select of the two slow corners. With the new RTL the block keeps 0.061 ns of setup slack
   at ss, −40 °C, its select arrives 1.557 ns after ``clk`` there, and d_cosim takes 1.39 ns.
+- **The model fault lost its row.** Once the agreement rows read the held-out steps, ``model_agreement``
+  missed at ff_hot without any fault (0.523 mV), and signoff refused the fault on the feedback capacitors
+  because its row fails without it. The stretch row ``model_sndr`` (22 dB with the fault at tt, against
+  61.6 dB) can't take its place: a run of that row alone judged nothing. The fault stays built and run,
+  and is listed in ``signoff/pending`` until ``model_agreement`` is met.

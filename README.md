@@ -45,7 +45,7 @@ in `doc/crossings.rst`.
 | The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (50.7 dB at tt) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
 | The encoder's code summed from select units 1 and 2 only, as if the units were indexed from 1 | `tests/faults/encoder_code_sum.patch` | `logic_bench` (533 failures) |
-| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (33.2 mV at tt), only because the output clips: the fit would absorb a gain change within the swing |
+| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (33.2 mV at tt), only because the output clips: the fit would absorb a gain change within the swing. Listed in `signoff/pending`, because `model_agreement` misses at ff_hot without it |
 
 The logic fault's figure comes from `make logic-bench` on a copy of the tree with the patch applied, after
 code was summed from the select flops. The model fault's figure comes from `signoff sim
