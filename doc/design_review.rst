@@ -79,8 +79,8 @@ First review
    * - DR-11
      - The budget said the stage does not slew. The 0.8 V step steers the whole tail.
      - low
-     - Slew is budgeted, and the model fits it from ``settle``.
-     - ``model`` (not built yet).
+     - Slew is budgeted, and the model fits it, in a tanh form, from whole-stage steps at each corner.
+     - ``model`` prints ``slew_v_per_ns`` at every corner (0.34 to 0.41 V/ns in the CI run of 8636206).
    * - DR-12
      - A whole sign-off run takes 150 to 170 CPU-minutes against a 120-minute CI limit on two cores.
      - low
@@ -192,14 +192,15 @@ otherwise.
      - The ideal transfer keeps the nominal 0.8 V reference. The back end resolves the residue against
        the same nominal reference, so a drop at this stage's reference pins is an error of the stage and
        must be counted, not calibrated away by the bench. The model carries the DAC-step error.
-     - ``function_typical`` and ``function_corners`` against the nominal reference. The model and the
-       signed transfer plot are not built yet (``model`` and ``datasheet`` in ``signoff/pending``).
+     - ``function_typical`` and ``function_corners`` against the nominal reference. The model fits
+       ``dac_error_pct`` (0.062 to 0.095 %), and the datasheet's transfer plot shows the signed error.
    * - RV-6
      - After 12 ns the settling error has a slow part of 0.1 to 0.2 mV with a time constant of several
        nanoseconds, from the doublet or the CMFB refresh.
      - low
-     - The model fits the doublet from ``settle`` at each corner.
-     - ``model_agreement`` and its 5 and 10 ns rows, not built yet (``model`` in ``signoff/pending``).
+     - The model carries a doublet, fitted at each corner.
+     - ``model_agreement`` and its 5 and 10 ns rows. The fitted doublet shapes the main settling and does
+       not resolve the slow tail, and the rows miss on the held-out steps (MR-2).
    * - RV-7
      - Booster phase margins were 52 to 56° before extraction, and wiring on the boosters' inner nodes
        lowers them.
