@@ -8,6 +8,7 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np
 
 from . import comp, converter, measure, stagemodel
+from .post import report
 from .records import RecordError, read_record
 from .simulate import BENCHES, MODEL, SimulationError, environment, icarus, ngspice
 
@@ -173,21 +174,17 @@ def evaluate(folder, stage, comparator):
     return figures(fitted, comparator_offset, held_out, own, sndr)
 
 
-def main():
-    try:
-        paths = environment()
-        folder, header, netlist = paths["SIGNOFF_DIR"], paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]
-        stage = ngspice(BENCHES / "model_stage.sp", folder, header, netlist, "model_stage.dat")
-        comparator = ngspice(BENCHES / "model_comp.sp", folder, header, netlist, "model_comp.dat")
-        results = evaluate(folder, stage, comparator)
-    except (SimulationError, RecordError, measure.MeasureError, stagemodel.FitError,
-            converter.ConverterError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def figures_of_run():
+    paths = environment()
+    folder, header, netlist = paths["SIGNOFF_DIR"], paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]
+    stage = ngspice(BENCHES / "model_stage.sp", folder, header, netlist, "model_stage.dat")
+    comparator = ngspice(BENCHES / "model_comp.sp", folder, header, netlist, "model_comp.dat")
+    return evaluate(folder, stage, comparator)
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return report(figures_of_run, (SimulationError, RecordError, measure.MeasureError, stagemodel.FitError,
+                                   converter.ConverterError))
 
 
 if __name__ == "__main__":

@@ -68,11 +68,12 @@ the encoder's ``therm``.
    * - ``up1`` … ``up3``, ``dn1`` … ``dn3``
      - input
      - logic, CMOS
-     - 0 to VDD, valid before ph2 rises
+     - 0 to VDD, valid 1.664 ns after clk, before the drivers' ph2late gates them in
    * - ``t1`` … ``t6``
      - output
      - logic, CMOS
-     - thresholds −500, −300, −100, +100, +300, +500 mV, valid 2.0 ns after ph1e falls
+     - thresholds −500, −300, −100, +100, +300, +500 mV, valid within 1.5 ns of ph1e falling (0.5 ns
+       before clk)
    * - ``voutp``, ``voutn``
      - output
      - analog
@@ -201,7 +202,8 @@ Power
 The stage takes 3.06 mW at tt from its supply, the references and the bias current, over 20 clocked
 cycles of a full-scale ramp (``power``). The split below comes from the same deck with each block fed
 through its own ammeter (``python3 -m arnstage.power_blocks``, a deck generated from ``benches/power.sp``
-and ``spice/arnstage.spice``), run once at tt on commit e6bad63.
+and ``spice/arnstage.spice``), run once at tt on the tree of commit e6bad63 with the d_cosim delay of
+1.36 ns then in use.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +291,7 @@ Transfer and settling
 
    Residue and its signed error against the ideal transfer with the stage's own code, at tt, from a
    ``signoff sim`` run of ``ramp`` (``make ramp``). The ideal transfer uses the nominal 0.8 V reference,
-   so the DAC-step error of about 0.07 % shows as an error that grows by about 0.5 mV a code step.
+   so the DAC-step error of about 0.07 % at tt shows as an error that grows by about 0.5 mV a code step.
 
 .. figure:: settling.png
 
