@@ -96,9 +96,9 @@ ct6 t6 0 5f
 .control
 set num_threads=1
 save v(ph1e) v(ph2) v(vinp) v(vinn) v(voutp) v(voutn) v(up1) v(up2) v(up3) v(dn1) v(dn2) v(dn3)
-* On the twelve steps that this deck held before the held-out ones were added, a 200 ps step read
-* within 0.14, 0.014 and 0.05 mV of a 50 ps step at 5, 10 and 20 ns, at tt. The present steps were not
-* rechecked. reltol 1e-3 moved the 20 ns values by 0.43 mV, so the bench keeps 1e-4.
+* At tt a 50 ps step gave held-out agreements of 0.155, 22.83 and 2.766 mV at 20, 5 and 10 ns, against
+* 0.124, 22.78 and 2.768 mV at 200 ps, with the fit rerun on each. reltol 1e-3 moved the 20 ns values
+* by 0.43 mV, so the bench keeps 1e-4.
 tran 200p 950n
 set wr_singlescale
 set wr_vecnames
