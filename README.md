@@ -106,6 +106,7 @@ CI, at the corners named.
 | `sine` | 200 ps, reltol 1e-3 | within 0.015 mV of 100 ps at reltol 1e-4, at tt |
 | `comp` | 50 ps | a 61 mV input span in place of 121 mV gave the same offset, at tt |
 | `startup` | 1 ns, reltol 1e-3 | start-up time within one 50 ns cycle and final CM error within 1.6 mV of reltol 1e-4, at tt, −40 and 85 °C |
+| `model` | 200 ps | held-out agreement within 0.031 mV at 20 ns, 0.05 mV at 5 ns and 0.002 mV at 10 ns of 50 ps, at tt |
 
 The clean-clone CI run of commit 8636206 took 28 minutes on 8 cores and 160 CPU-minutes in all (user
 and system time of `.ci/run` and everything it started, from `/usr/bin/time`), within the budget of 200.
