@@ -24,6 +24,16 @@ def crossings(time, signal, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def first_crossing(time, signal, level, after, rising=True):
+    """First instant after AFTER at which SIGNAL crosses LEVEL in the given direction, interpolated."""
+    beyond = signal > level if rising else signal < level
+    index = np.nonzero(~beyond[:-1] & beyond[1:] & (time[1:] > after))[0]
+    if index.size == 0:
+        raise MeasureError("the signal never crosses the level")
+    k = index[0]
+    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+
+
 def sample(time, signal, at):
     at = np.atleast_1d(at)
     if np.any(at < time[0]) or np.any(at > time[-1]):
@@ -52,6 +62,33 @@ def settling_error(time, signal, start, after):
         raise MeasureError("the record ends before the settling instant")
     value = sample(time, signal, start + after)[0]
     return abs(value - signal[-1])
+
+
+def landed(time, signal, start, until, tolerance=1e-3):
+    """Instant after START from which SIGNAL stays within TOLERANCE of its last value up to UNTIL.
+
+    Where it is outside the band at UNTIL, its first entry after UNTIL, so a late landing reads as late.
+    """
+    distance = np.abs(signal - signal[-1]) - tolerance
+    inside = distance <= 0.0
+    after = np.nonzero(time >= start)[0]
+    if after.size == 0 or not inside[after].any():
+        raise MeasureError("the signal never lands within its tolerance")
+    first = after[0]
+    last = np.searchsorted(time, until, side="right") - 1
+    if last >= first and inside[last]:
+        entry = last
+        while entry > first and inside[entry - 1]:
+            entry -= 1
+    else:
+        later = np.nonzero(inside & (np.arange(time.size) > max(last, first)))[0]
+        if later.size == 0:
+            raise MeasureError("the signal never lands within its tolerance")
+        entry = later[0]
+    if entry == first:
+        return float(time[first])
+    d0, d1 = distance[entry - 1], distance[entry]
+    return float(time[entry - 1] + d0 * (time[entry] - time[entry - 1]) / (d0 - d1))
 
 
 # GAIN

@@ -7,9 +7,14 @@ from .post import run
 
 PH1E, PH2, VIN, VOUT = "v(ph1e)", "v(ph2)", "v(vinp,vinn)", "v(voutp,voutn)"
 LATE = "v(xstage.xdrivers.ph2late)"
+HOLD = "v(xnext.holdp,xnext.holdn)"
 CODE = ["v(code2)", "v(code1)", "v(code0)"]
 SELECT = ["v(up1)", "v(up2)", "v(up3)", "v(dn1)", "v(dn2)", "v(dn3)"]
-VECTORS = [PH1E, PH2, LATE, VIN, VOUT] + CODE + SELECT
+VECTORS = [PH1E, PH2, LATE, VIN, VOUT, HOLD] + CODE + SELECT
+
+# The next stage has opened well before this and clears its capacitors only when ph1 rises, 4.5 ns
+# after ph2 falls.
+HOLD_READ = 2e-9
 
 
 def transfer(columns, lag=0.0):
@@ -70,17 +75,32 @@ def select_margin(columns):
     return min(margins)
 
 
+def hold_error(columns):
+    """Largest difference between the value the next stage holds and the residue as ph2 falls.
+
+    The mean over the record is the next stage's own charge injection and is removed.
+    """
+    time = columns["time"]
+    falls = measure.cycles(time, columns[PH1E], columns[PH2])[:, 1]
+    difference = (measure.sample(time, columns[HOLD], falls + HOLD_READ)
+                  - measure.sample(time, columns[VOUT], falls))
+    return measure.worst(difference - difference.mean()), float(difference.mean())
+
+
 def figures(columns, fit_lag=False):
     lag = fitted_lag(columns) if fit_lag else 0.0
     vin, code, vout = transfer(columns, lag)
     errors = measure.residue_errors(vin, code, vout)
     misses = np.abs(code - measure.ideal_code(vin)) > 1
     lagged = {"lag_ns": 1e9 * lag} if fit_lag else {}
+    hold, injection = hold_error(columns)
     return lagged | {
         "residue_error_mv": 1e3 * measure.worst(errors),
         "residue_peak_mv": 1e3 * measure.worst(vout),
         "code_misses": int(np.count_nonzero(misses)),
         "select_margin_ns": 1e9 * select_margin(columns),
+        "hold_error_mv": 1e3 * hold,
+        "hold_injection_mv": 1e3 * injection,
         "cycles": len(vin),
     }
 

@@ -31,10 +31,10 @@ xota sumn sump voutp voutn cmcota vss vbn vbp vbnc vbpc vsetn vsetp vdd vss ota
 xcmfb voutp voutn cmcfb vcm vbcm track trackb amp ampb vdd vss cmfb
 xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn voutp voutn track trackb resetb short shortb amp ampb
 + selup1 selup1b selup2 selup2b selup3 selup3b seldn1 seldn1b seldn2 seldn2b seldn3 seldn3b
-+ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b vdd vss mdac
++ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b replica selreplica selreplicab vdd vss mdac
 xdrivers ph1 ph1e ph2 up1 up2 up3 dn1 dn2 dn3 ph1c ph2c clkc track trackb resetb short shortb amp ampb
 + selup1 selup1b selup2 selup2b selup3 selup3b seldn1 seldn1b seldn2 seldn2b seldn3 seldn3b
-+ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b vdd vss drivers
++ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b replica selreplica selreplicab vdd vss drivers
 xnext voutp voutn ph1 ph2 vcm vdd vss nextstage
 cph1c ph1c 0 20f
 cph2c ph2c 0 20f

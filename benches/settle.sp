@@ -54,12 +54,20 @@ ct6 t6 0 5f
 
 .control
 set num_threads=1
-save v(ph2) v(voutp) v(voutn)
+save v(ph2) v(voutp) v(voutn) v(vcm) v(xstage.short) v(xstage.shortb) v(xstage.sump) v(xstage.sumn)
++ v(xstage.xmdac.bottomp1) v(xstage.xmdac.bottomp2) v(xstage.xmdac.bottomp3) v(xstage.xmdac.bottomp4)
++ v(xstage.xmdac.bottomn1) v(xstage.xmdac.bottomn2) v(xstage.xmdac.bottomn3) v(xstage.xmdac.bottomn4)
 * A 200 ps step read within 0.001 mV of a 10 ps step at 20 ns, at tt, ss_hot and ff_hot.
 tran 200p 300n
-linearize v(ph2) v(voutp) v(voutn)
 set wr_singlescale
 set wr_vecnames
+
+* The gate edges and plate landings are read on the simulator's own time points, which crowd
+* round each edge, and the settling on the even grid.
+wrdata settle_edges.dat v(ph2) v(vcm) v(xstage.short) v(xstage.shortb) v(xstage.sump) v(xstage.sumn)
++ v(xstage.xmdac.bottomp1) v(xstage.xmdac.bottomp2) v(xstage.xmdac.bottomp3) v(xstage.xmdac.bottomp4)
++ v(xstage.xmdac.bottomn1) v(xstage.xmdac.bottomn2) v(xstage.xmdac.bottomn3) v(xstage.xmdac.bottomn4)
+linearize v(ph2) v(voutp) v(voutn)
 wrdata settle.dat v(ph2) v(voutp,voutn)
 .endc
 .end

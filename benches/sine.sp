@@ -28,14 +28,14 @@ rcmcdc xstage.cmc xstage.vbcm 1G
 
 .control
 set num_threads=1
-save ph1e ph2 xstage.xdrivers.ph2late vinp vinn voutp voutn code2 code1 code0 up1 up2 up3 dn1 dn2 dn3
+save ph1e ph2 xstage.xdrivers.ph2late vinp vinn voutp voutn xnext.holdp xnext.holdn code2 code1 code0 up1 up2 up3 dn1 dn2 dn3
 
 * Two warm-up cycles are left out of the record.
 tran 200p 1.1u 100n
 
 set wr_singlescale
 set wr_vecnames
-wrdata sine.dat v(ph1e) v(ph2) v(xstage.xdrivers.ph2late) v(vinp,vinn) v(voutp,voutn) v(code2) v(code1) v(code0)
+wrdata sine.dat v(ph1e) v(ph2) v(xstage.xdrivers.ph2late) v(vinp,vinn) v(voutp,voutn) v(xnext.holdp,xnext.holdn) v(code2) v(code1) v(code0)
 + v(up1) v(up2) v(up3) v(dn1) v(dn2) v(dn3)
 .endc
 .end

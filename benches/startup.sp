@@ -45,10 +45,10 @@ vtail tailsource vss 0
 xcmfb voutp voutn cmc vcm vbcm track trackb amp ampb vddramp vss cmfb
 xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn voutp voutn track trackb resetb short shortb amp ampb
 + selup1 selup1b selup2 selup2b selup3 selup3b seldn1 seldn1b seldn2 seldn2b seldn3 seldn3b
-+ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b vddramp vss mdac
++ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b replica selreplica selreplicab vddramp vss mdac
 xdrivers ph1 ph1e ph2 up1 up2 up3 dn1 dn2 dn3 ph1c ph2c clkc track trackb resetb short shortb amp ampb
 + selup1 selup1b selup2 selup2b selup3 selup3b seldn1 seldn1b seldn2 seldn2b seldn3 seldn3b
-+ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b vddramp vss drivers
++ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b replica selreplica selreplicab vddramp vss drivers
 
 * LOADS
 xnext voutp voutn ph1 ph2 vcm vddramp vss nextstage

@@ -12,12 +12,12 @@ xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn voutp voutn
 + track trackb resetb short shortb amp ampb
 + selup1 selup1b selup2 selup2b selup3 selup3b
 + seldn1 seldn1b seldn2 seldn2b seldn3 seldn3b
-+ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b vdd vss mdac
++ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b replica selreplica selreplicab vdd vss mdac
 xdrivers ph1 ph1e ph2 up1 up2 up3 dn1 dn2 dn3 ph1c ph2c clkc
 + track trackb resetb short shortb amp ampb
 + selup1 selup1b selup2 selup2b selup3 selup3b
 + seldn1 seldn1b seldn2 seldn2b seldn3 seldn3b
-+ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b vdd vss drivers
++ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b replica selreplica selreplicab vdd vss drivers
 
 * FLASH
 xladder vrefp vrefn tap3 tap5 tap7 tap9 tap11 tap13 vss ladder

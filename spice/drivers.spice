@@ -2,7 +2,7 @@
 + track trackb resetb short shortb amp ampb
 + selup1 selup1b selup2 selup2b selup3 selup3b
 + seldn1 seldn1b seldn2 seldn2b seldn3 seldn3b
-+ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b vdd vss
++ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b replica selreplica selreplicab vdd vss
 
 * GATES
 .subckt inverter in out vdd vss wn=1 wp=2
@@ -48,12 +48,19 @@ xdelaya ph2t ph2d vdd vss inverter wn=2 wp=4
 xdelayb ph2d ph2late vdd vss inverter wn=6 wp=12
 
 * OUTPUT SHORT
-* Set by ph1 and cleared by ph2, so the outputs stay on VCM through the gap between the phases.
-* The early ph2n also gates the release directly, so the short opens two stages after ph2,
-* ahead of the DAC switches.
-xlatchq ph2t shortqb shortq vdd vss nor2 wn=1 wp=4
-xlatchqb ph1t shortq shortqb vdd vss nor2 wn=1 wp=4
-xshortb shortq ph2n shortb vdd vss nand2 wn=6 wp=8 $ three 20 um lvt PMOS gates
+* Closed while the plate replica in the MDAC is empty, from ph1 rising until the replica has
+* reached vcm in ph2, so the outputs stay on VCM through the gap between the phases and the OTA
+* is freed only once the plates have landed. The detector's NMOS sees at most vcm on its gate, so
+* it pulls down only as the replica nears vcm. The stages behind it add the last few RC of the
+* landing at the hot corners, where that NMOS trips early.
+xdetect replica pending vdd vss inverter wn=2 wp=0.42 $ weak pull-up, so the trip sits near the 0.8 V landing level
+xholda pending holda vdd vss inverter wn=1 wp=2
+xholdb holda holdb vdd vss inverter wn=1 wp=2
+xholdc holdb holdc vdd vss inverter wn=1 wp=2
+xholdd holdc holdd vdd vss inverter wn=1 wp=2
+xholde holdd holde vdd vss inverter wn=1 wp=2
+xholdf holde hold vdd vss inverter wn=2 wp=4
+xshortb hold shortb vdd vss inverter wn=6 wp=12 $ three 20 um lvt PMOS gates
 xshort shortb short vdd vss inverter wn=4 wp=8
 
 * UNIT 4 AND CMFB
@@ -74,6 +81,7 @@ xseldn3b ph2late dn3 seldn3b vdd vss nand2 wn=6 wp=6
 xselmid1b ph2late mid1 selmid1b vdd vss nand2 wn=6 wp=6
 xselmid2b ph2late mid2 selmid2b vdd vss nand2 wn=6 wp=6
 xselmid3b ph2late mid3 selmid3b vdd vss nand2 wn=6 wp=6
+xselreplicab ph2late vdd selreplicab vdd vss nand2 wn=6 wp=6 $ copy of the mid-level gate path
 
 xselup1 selup1b selup1 vdd vss inverter wn=2 wp=4
 xselup2 selup2b selup2 vdd vss inverter wn=2 wp=4
@@ -84,6 +92,7 @@ xseldn3 seldn3b seldn3 vdd vss inverter wn=2 wp=4
 xselmid1 selmid1b selmid1 vdd vss inverter wn=4 wp=8
 xselmid2 selmid2b selmid2 vdd vss inverter wn=4 wp=8
 xselmid3 selmid3b selmid3 vdd vss inverter wn=4 wp=8
+xselreplica selreplicab selreplica vdd vss inverter wn=4 wp=8
 
 * COMPARATOR CLOCKS
 xph1ca ph1t ph1cn vdd vss inverter wn=2 wp=4

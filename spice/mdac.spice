@@ -2,7 +2,7 @@
 + track trackb resetb short shortb amp ampb
 + selup1 selup1b selup2 selup2b selup3 selup3b
 + seldn1 seldn1b seldn2 seldn2b seldn3 seldn3b
-+ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b vdd vss
++ selmid1 selmid1b selmid2 selmid2b selmid3 selmid3b replica selreplica selreplicab vdd vss
 
 * CAPACITORS, POSITIVE SIDE
 * Cf stays across the amplifier in every phase. Its charge is set in ph1 by the summing-node
@@ -86,6 +86,18 @@ xsnn outn short vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd
 xspn outn shortb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsnd outp short outn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xspd outp shortb outn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* PLATE REPLICA
+* A copy of the slowest plate switch, the mid-level pair of a DAC unit with its own copy of the
+* gate path, charges one dummy unit from vss to vcm in ph2. The drivers hold the output short
+* until it has landed, so that the kick of the opening input switches never reaches a free OTA.
+xcreplica vss replica sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ one unit, top plate grounded, a little more load than a live unit
+xmnreplica replica selreplica vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmnp1
+xmpreplica replica selreplicab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmpp1
+xmnreplicaload vcm selreplica vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ gate load of the other side's pair
+xmpreplicaload vcm selreplicab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnreplicaclear replica track vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the unit in ph1, 0.2 ns
+cwreplica replica vss 8f
 
 * OUTPUT LOAD
 * Two units across the outputs, turned opposite ways, double as 0.3 pF a side for the differential

@@ -11,20 +11,72 @@ from conftest import CASES, ROOT, post, pulse, write_record
 
 
 # SETTLE
+START = 125.5e-9
+
+
 def settle_record(folder, step=0.8, tau=4e-9):
-    time = np.arange(0.0, 200e-9, 10e-12)
-    ph2 = np.where(time > 25.5e-9, 1.8, 0.0)
-    vout = np.where(time > 25.5e-9, step * (1.0 - np.exp(-(time - 25.5e-9) / tau)), 0.0)
+    time = np.arange(0.0, 250e-9, 10e-12)
+    ph2 = np.where(time > START, 1.8, 0.0)
+    vout = np.where(time > START, step * (1.0 - np.exp(-(time - START) / tau)), 0.0)
     write_record(folder / "settle.dat", {"time": time, "v(ph2)": ph2, "v(voutp,voutn)": vout})
+
+
+def edges_record(folder, release=0.5e-9, slow_plate="bottomp1", plate_tau=50e-12, kick=0.05):
+    """Plates from 0.7 V to vcm, which droops by 5 mV and recovers slowly; the slow plate at twice the time
+    constant. Landing within 1 mV of vcm takes tau ln 100."""
+    time = np.arange(0.0, 250e-9, 5e-12)
+    after = np.clip(time - START, 0.0, None)
+    columns = {"time": time, "v(ph2)": np.where(time > START, 1.8, 0.0)}
+    columns["v(vcm)"] = np.where(time > START, 0.8 - 5e-3 * np.exp(-after / 2e-9), 0.8)
+    columns["v(xstage.short)"] = np.where(time > START + release, 0.0, 1.8)
+    columns["v(xstage.shortb)"] = np.where(time > START + release + 20e-12, 1.8, 0.0)
+    columns["v(xstage.sump)"] = np.where(time < START, 1.0 + kick / 2, 1.0)
+    columns["v(xstage.sumn)"] = np.where(time < START, 1.0 - kick / 2, 1.0)
+    for side in "pn":
+        for unit in range(1, 5):
+            name = f"bottom{side}{unit}"
+            tau = 2 * plate_tau if name == slow_plate else plate_tau
+            columns[f"v(xstage.xmdac.{name})"] = np.where(time > START, columns["v(vcm)"] - 0.1 * np.exp(-after / tau), 0.7)
+    write_record(folder / "settle_edges.dat", columns)
 
 
 @pytest.mark.parametrize("step", [0.8, -0.8])
 def test_settle_prints_both_instants(tmp_path, step):
     settle_record(tmp_path, step=step)
+    edges_record(tmp_path)
     code, figures, _ = post("settle", tmp_path)
     assert code == 0
     assert figures["error_mv"] == pytest.approx(800 * np.exp(-5.0), rel=2e-3)
     assert figures["error10_mv"] == pytest.approx(800 * np.exp(-2.5), rel=2e-3)
+
+
+@pytest.mark.parametrize("slow_plate", ["bottomp1", "bottomn4"])
+def test_release_gap_from_the_slowest_plate(tmp_path, slow_plate):
+    settle_record(tmp_path)
+    edges_record(tmp_path, slow_plate=slow_plate)
+    code, figures, _ = post("settle", tmp_path)
+    assert code == 0
+    landing = 2 * 50e-12 * np.log(100.0)
+    assert figures["landing_ns"] == pytest.approx(1e9 * landing, abs=0.005)
+    assert figures["release_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures["release_gap_ns"] == pytest.approx(1e9 * (0.5e-9 - landing), abs=0.01)
+
+
+def test_release_before_landing_reads_negative(tmp_path):
+    settle_record(tmp_path)
+    edges_record(tmp_path, release=0.1e-9)
+    code, figures, _ = post("settle", tmp_path)
+    assert code == 0
+    assert figures["release_gap_ns"] == pytest.approx(0.1 - 1e9 * 2 * 50e-12 * np.log(100.0), abs=0.01)
+
+
+@pytest.mark.parametrize("kick", [0.05, -0.05])
+def test_summing_node_kick_is_a_magnitude(tmp_path, kick):
+    settle_record(tmp_path)
+    edges_record(tmp_path, kick=kick)
+    code, figures, _ = post("settle", tmp_path)
+    assert code == 0
+    assert figures["sum_kick_mv"] == pytest.approx(50.0, rel=1e-6)
 
 
 def test_settle_without_record_fails(tmp_path):
@@ -33,12 +85,28 @@ def test_settle_without_record_fails(tmp_path):
     assert "no such record" in message
 
 
+def test_settle_without_edges_fails(tmp_path):
+    settle_record(tmp_path)
+    code, figures, message = post("settle", tmp_path)
+    assert code != 0 and not figures
+    assert "settle_edges.dat" in message
+
+
 @pytest.mark.parametrize("case", ["garbled_settle.dat", "short_row_settle.dat", "wrong_vector_settle.dat"])
 def test_settle_with_broken_record_fails(tmp_path, case):
     shutil.copy(CASES / case, tmp_path / "settle.dat")
     code, figures, message = post("settle", tmp_path)
     assert code != 0 and not figures
     assert "settle.dat" in message
+
+
+@pytest.mark.parametrize("case", ["garbled_settle.dat", "short_row_settle.dat", "wrong_vector_settle.dat"])
+def test_settle_with_broken_edges_fails(tmp_path, case):
+    settle_record(tmp_path)
+    shutil.copy(CASES / case, tmp_path / "settle_edges.dat")
+    code, figures, message = post("settle", tmp_path)
+    assert code != 0 and not figures
+    assert "settle_edges.dat" in message
 
 
 def test_settle_without_run_folder_fails():
@@ -105,6 +173,7 @@ def test_ramp_uses_the_registered_code(tmp_path):
         "v(xstage.xdrivers.ph2late)": pulse(time, 25.8e-9, 45.8e-9, period),
         "v(vinp,vinn)": vin,
         "v(voutp,voutn)": vout,
+        "v(xnext.holdp,xnext.holdn)": vout - 1e-3 - np.where(cycle == 4, 0.5e-3, 0.0),
     }
     for bit, name in zip((4, 2, 1), ("v(code2)", "v(code1)", "v(code0)")):
         columns[name] = high * ((code & bit) > 0)
@@ -118,6 +187,30 @@ def test_ramp_uses_the_registered_code(tmp_path):
     assert figures["code_misses"] == 0
     assert figures["select_margin_ns"] == pytest.approx(1.6, abs=0.01)
     assert figures["residue_peak_mv"] <= 800.0 + 1e-6
+    assert figures["hold_injection_mv"] == pytest.approx(-1.0 - 0.5 / 12, abs=1e-4)
+    assert figures["hold_error_mv"] == pytest.approx(0.5 - 0.5 / 12, abs=1e-4)
+
+
+def hold_columns(kicks, period=50e-9):
+    """Residue steps each cycle; the held value is off by KICKS[k] in cycle k, 1 mV of injection beside."""
+    count = len(kicks)
+    time = np.arange(0.0, count * period, 20e-12)
+    cycle = np.floor(time / period).astype(int)
+    vout = 0.1 * cycle
+    return {
+        "time": time,
+        "v(ph1e)": pulse(time, 0.0, 22e-9, period),
+        "v(ph2)": pulse(time, 25.5e-9, 45.5e-9, period),
+        "v(voutp,voutn)": vout,
+        "v(xnext.holdp,xnext.holdn)": vout + 1e-3 + np.asarray(kicks)[cycle],
+    }
+
+
+@pytest.mark.parametrize("kicks", [(0.0, 0.6e-3, 0.0, -0.3e-3), (0.0, -0.3e-3, 0.0, 0.6e-3)])
+def test_hold_error_is_the_worst_in_either_order(kicks):
+    error, injection = ramp.hold_error(hold_columns(kicks))
+    assert injection == pytest.approx(1e-3 + 0.075e-3, abs=1e-7)
+    assert error == pytest.approx(0.6e-3 - 0.075e-3, abs=1e-7)
 
 
 def select_columns(changes, period=50e-9, count=4):
@@ -165,6 +258,7 @@ def sine_record(folder, lag, name="sine.dat"):
         "v(xstage.xdrivers.ph2late)": pulse(time, 25.8e-9, 45.8e-9, period),
         "v(vinp,vinn)": vin,
         "v(voutp,voutn)": 4.0 * sampled - (code - 3) * 0.8,
+        "v(xnext.holdp,xnext.holdn)": 4.0 * sampled - (code - 3) * 0.8,
     }
     for bit, vector in zip((4, 2, 1), ("v(code2)", "v(code1)", "v(code0)")):
         columns[vector] = 1.8 * ((code & bit) > 0)
@@ -190,3 +284,45 @@ def test_fast_input_without_fit_shows_the_lag(tmp_path):
     code, figures, message = post("ramp", tmp_path)
     assert code == 0, message
     assert figures["residue_error_mv"] > 30.0
+
+
+# OVERLOAD
+def overload_record(folder, inputs, residues):
+    """One held input and residue a cycle."""
+    period = 50e-9
+    time = np.arange(0.0, len(inputs) * period, 20e-12)
+    cycle = np.floor(time / period).astype(int)
+    columns = {
+        "time": time,
+        "v(ph1e)": pulse(time, 0.0, 22e-9, period),
+        "v(ph2)": pulse(time, 25.5e-9, 45.5e-9, period),
+        "v(vinp,vinn)": np.asarray(inputs)[cycle],
+        "v(voutp,voutn)": np.asarray(residues)[cycle],
+    }
+    for name in ("v(code2)", "v(code1)", "v(code0)"):
+        columns[name] = np.zeros_like(time)
+    write_record(folder / "overload.dat", columns)
+
+
+@pytest.mark.parametrize("misses", [(0.5e-3, -0.2e-3), (-0.2e-3, 0.5e-3)])
+def test_overload_recovery_is_the_worst_after_either_end(tmp_path, misses):
+    inputs = [0.24, 1.2, 0.24, 0.24, -1.2, 0.24]
+    residues = [0.16, 0.75, 0.16 + misses[0], 0.16, -0.75, 0.16 + misses[1]]
+    overload_record(tmp_path, inputs, residues)
+    code, figures, message = post("overload", tmp_path)
+    assert code == 0, message
+    assert figures["recovery_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["recovered_cycles"] == 2
+    assert figures["overrange_peak_mv"] == pytest.approx(750.0, abs=1e-6)
+
+
+def test_overload_without_an_overrange_cycle_fails(tmp_path):
+    overload_record(tmp_path, [0.24] * 4, [0.16] * 4)
+    code, figures, message = post("overload", tmp_path)
+    assert code != 0 and not figures
+    assert "past full scale" in message
+
+
+def test_overload_without_record_fails(tmp_path):
+    code, figures, message = post("overload", tmp_path)
+    assert code != 0 and "no such record" in message
