@@ -1,5 +1,7 @@
 ARNSTAGE overload recovery: one cycle at each end past full scale between normal cycles, encoder in d_cosim
 .options reltol=1e-3
+* A 400 ps step read the recovery within 0.005 mV of a 50 ps step at reltol 1e-4 (0.010 against
+* 0.015 mV at tt).
 .include lib/supplies.inc
 .include lib/clocks.inc
 .include lib/encoder.inc
@@ -33,7 +35,7 @@ set num_threads=1
 save ph1e ph2 vinp vinn voutp voutn code2 code1 code0
 
 * Two warm-up cycles are left out of the record.
-tran 200p 400n 100n
+tran 400p 400n 100n
 
 set wr_singlescale
 set wr_vecnames

@@ -214,3 +214,38 @@ Encoder after the design review
   because its row fails without it. The stretch row ``model_sndr`` (22 dB with the fault at tt, against
   61.6 dB) can't take its place: a run of that row alone judged nothing. The fault stays built and run,
   and is listed in ``signoff/pending`` until ``model_agreement`` is met.
+
+Phase order
+-----------
+
+- **Output short released before the plates landed.** The short was opened by ph2 through a NAND two
+  gates behind ph2, 0.15 ns after ph2 at tt, while the plate switches' gates crossed mid-supply only at
+  0.29 to 0.36 ns. The opening input switches leave the summing nodes 35 to 115 mV apart in the gap
+  (``sum_kick_mv`` of ``settle``), and the freed OTA slewed the wrong way on that kick until the plates
+  landed. The earlier note above, which moved the release ahead of the DAC, had the order the wrong way
+  round. The short is now held by a replica of the slowest plate switch (the mid-level pair of a DAC unit
+  with a copy of its NAND and inverter) charging a dummy unit from vss to vcm, and released once a
+  detector on that unit has tripped.
+- **Thin release gap at the hot corners.** With the detector and two stages behind it, the short's
+  gates crossed mid-supply only 0.01 ns after the last plate had come within 1 mV of its final level at
+  ss_hot and 0.05 ns after it at ff_hot, against 0.17 and 0.19 ns at tt and ss_cold. The detector's regular NMOS, whose gate reaches only vcm, conducts earlier
+  when hot, while the lvt plate switches are slower there. Four more light stages behind the detector
+  give 0.16 ns or more at every corner.
+- **Landing read on a moving reference.** Read against each plate's final level, the landing time
+  followed the vcm pin, which recovers from the charge of all the plates through the bench's 5 ohm and
+  100 pF over about a nanosecond, and the short's own gate edge, which kicks the plates by about 1.5 mV
+  through the outputs and Cf as it starts. ``settle`` now reads each plate against the vcm pin (at mid
+  code every plate is driven there) and takes the release from the first 20 mV of either gate's edge.
+
+Next stage
+----------
+
+- **Held value off by 4.9 % of the residue.** ``ramp`` at tt gave 35.7 mV between the value held on the
+  next stage's capacitors and the residue as ph2 falls, after the mean over the record (0.42 mV) was
+  removed, against 0.8 mV. The error grows with the residue, about 4.9 % of it. The next-stage sampler
+  alone, driven by ideal levels in a scratch deck at tt, holds 0.3714 V for 0.36 V and 0.7519 V for
+  0.72 V, 3.2 % and 4.4 % high: its CMOS switch puts a signal-dependent charge on its own top-plate
+  capacitors, and the mean over the record removes only the constant part. This stage's own share is
+  therefore about 0.5 % of the residue, and no change to its timing or output can bring the row to
+  0.8 mV while the bench's next stage samples this way. The row stays in ``signoff/pending`` with its
+  figure.
