@@ -102,7 +102,14 @@ proc row {index device w l base islands names tracks top_gate bottom_gate {rail 
             if {$code eq "-"} continue
             set net [dict get $names $code]
             lassign [dict get $tracks $net] offset height
-            via1 $sx [expr {$y + $offset}]
+            if {$net in {vdd vss tailsource}} {
+                # A rail strip takes a column of cuts as tall as its line.
+                box_at [expr {$sx - 0.13}] [expr {$y + $offset - $height / 2.0 + 0.05}] \
+                    [expr {$sx + 0.13}] [expr {$y + $offset + $height / 2.0 - 0.05}]
+                sky130::via1_draw
+            } else {
+                via1 $sx [expr {$y + $offset}]
+            }
             line_add $index $net [expr {$y + $offset}] $height $sx
         }
 
@@ -179,7 +186,7 @@ set next [row 2 sky130_fd_pr__nfet_01v8 5 0.25 $next {
 set next [row 3 sky130_fd_pr__nfet_01v8 6 1 $next [list \
     [list 30 0 [string repeat ZT 15]Z [string repeat G 30]] \
 ] {T tail Z tailsource G vbn} {
-    tail {1.2 0.6} tailsource {-1.2 0.6}
+    tail {1.2 0.6} tailsource {-1.2 1.0}
 } vbn ""]
 
 # Two-finger units ABBAABBA over BAABBAAB, with A for xinp
@@ -238,8 +245,8 @@ set risers {
     {foldn 10 {4 5 6 7 8} top}
     {pcascp -12 {6} top}
     {pcascn 12 {6} top}
-    {outp -5 {2 6} ""}
-    {outn 5 {2 6} ""}
+    {outp -7.2 {2 6} ""}
+    {outn -8.0 {2 6} ""}
     {sinkp -10 {1 2} bottom}
     {sinkn 10 {1 2} bottom}
     {ncascp -12 {2} bottom}
@@ -265,10 +272,43 @@ foreach riser $risers {
     rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
 }
 
+# RAIL STRAPS
+# Every source and sink row gets a metal4 strap, fed from the row's metal2 rail line through
+# via2 and via3 arrays that sit between the metal3 risers. The strap runs out to its pin at
+# the cell's edge, and a spine joins the two source rows at theirs.
+proc strap {index net xs side half} {
+    global lines mid
+    lassign [dict get $lines $index,$net] y
+    foreach x $xs {
+        line_reach $index $net $x
+        box_at [expr {$x - 0.54}] [expr {$y - 0.34}] [expr {$x + 0.54}] [expr {$y + 0.34}]
+        sky130::via2_draw
+        box_at [expr {$x - 0.56}] [expr {$y - 0.36}] [expr {$x + 0.56}] [expr {$y + 0.36}]
+        sky130::via3_draw
+    }
+    set far [expr {[tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]] + 0.8}]
+    if {$side eq "left"} {
+        rect m4 -$mid [expr {$y - $half}] $far [expr {$y + $half}]
+    } else {
+        rect m4 -$far [expr {$y - $half}] $mid [expr {$y + $half}]
+    }
+    return $y
+}
+
+set sink_y [strap 1 vss {-18 -15 -7.8 -3.9 0 3.9 7.8 15 18} left 2.5]
+set tail_y [strap 3 tailsource {-18 -15 -12 -5.1 0 5.1 12 15 18} left 2.5]
+set source_ys {}
+foreach index {7 8} {
+    lappend source_ys [strap $index vdd {-16 -13.5 -7.8 -3.9 0 3.9 7.8 13.5 16} right 3.0]
+}
+lassign $source_ys source_low source_high
+rect m4 [expr {$mid - 3.0}] [expr {$source_low - 3.0}] $mid [expr {$source_high + 3.0}]
+
+# The outputs climb on the left of the pair and both inputs leave on the right, so that no
+# input line crosses an output riser.
 set sides {
-    {inp 5 left} {inn 5 right} {outp 6 left} {outn 6 right}
-    {vbn 3 left} {tailsource 3 left} {cmc 1 right} {vss 1 left}
-    {vbp 8 right} {vdd 8 right}
+    {inp 5 right} {inn 5 right} {outp 2 left} {outn 2 right}
+    {vbn 3 left} {cmc 1 right} {vbp 8 right}
 }
 foreach pin $sides {
     lassign $pin net index side
@@ -299,6 +339,14 @@ foreach pin $sides {
     label $net c metal2
     port make [expr {[lsearch $order $net] + 1}]
 }
+foreach {net y half} [list vss $sink_y 2.5 tailsource $tail_y 2.5] {
+    box_at -$mid [expr {$y - $half}] [expr {0.3 - $mid}] [expr {$y + $half}]
+    label $net c metal4
+    port make [expr {[lsearch $order $net] + 1}]
+}
+box_at [expr {$mid - 0.3}] [expr {$source_low - 3.0}] $mid [expr {$source_high + 3.0}]
+label vdd c metal4
+port make [expr {[lsearch $order vdd] + 1}]
 foreach riser $risers {
     lassign $riser net x rows end
     if {$end eq "bottom"} {

@@ -20,7 +20,7 @@ LAYERS = [
     ("met4", 71, 20, 0x8c564b, 1),
     ("capm", 89, 44, 0xbcbd22, 3),
 ]
-LABELS = [(69, 5), (70, 5)]  # metal2 and metal3 text
+LABELS = [(69, 5), (70, 5), (71, 5)]  # metal2, metal3 and metal4 text
 
 
 def add_text_chunk(path, key, text):
