@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 JOBS ?= 1
 
-.PHONY: all deps layout layout-plot ramp logic-bench test check crossings linearity flow gate-level driver-timing power-blocks clean
+.PHONY: all deps layout layout-plot ramp logic-bench test check crossings linearity flow gate-level driver-timing power-blocks rc-check clean
 
 all: build/encoder.vvp layout
 
@@ -117,6 +117,12 @@ driver-timing: build/encoder.vvp layout
 # Outside CI: the power deck with each block on its own ammeter, at tt
 power-blocks: build/encoder.vvp layout
 	$(PYTHON) -m arnstage.power_blocks
+
+# Outside CI: the drawn OTA's loop bench on the top cell extracted with wire resistance and with
+# capacitance only, at tt and ff_hot, written to doc/rc_check.rst. Rerun it after every change to a
+# layout script, because CI extracts capacitance only.
+rc-check: layout
+	$(PYTHON) -m arnstage.rc_check
 
 clean:
 	rm -rf build
