@@ -5,11 +5,16 @@ import pytest
 from conftest import CASES, post
 
 TABLES = ["margins_low.txt", "margins_mid.txt", "margins_high.txt"]
+MARGINS = {
+    "margin_pair_mv": 220.0, "margin_tail_mv": 150.0, "margin_sources_mv": 110.0,
+    "margin_pcascodes_mv": 50.0, "margin_ncascodes_mv": 40.0, "margin_sinks_mv": 130.0,
+}
+GAINS = {"gain_0p4_db": 95.5, "gain_0p6_db": 91.0, "gain_0p8_db": 81.25}
 
 
 def run_folder(folder, netlist="ota_core_schematic.spice"):
     shutil.copy(CASES / netlist, folder / "cells.spice")
-    for table in TABLES:
+    for table in TABLES + ["gain_points.txt", "held.txt"]:
         shutil.copy(CASES / table, folder / table)
 
 
@@ -28,10 +33,60 @@ def test_least_margin_of_each_group(tmp_path):
     run_folder(tmp_path)
     code, figures, message = post("ota_dc", tmp_path)
     assert code == 0, message
-    assert figures == pytest.approx({
-        "margin_pair_mv": 220.0, "margin_tail_mv": 150.0, "margin_sources_mv": 110.0,
-        "margin_pcascodes_mv": 50.0, "margin_ncascodes_mv": 40.0, "margin_sinks_mv": 130.0,
-    })
+    assert figures == pytest.approx({**GAINS, **MARGINS})
+
+
+# KNOWN GAINS
+# Least gain of the case over each range: 95.5 dB at +0.4 V within 0.4 V (96 at -0.3), 91 dB at
+# +0.55 V within 0.6 V (92.5 at -0.6; the 70 and 75 dB at -0.75 and +0.65 V lie outside), and
+# 81.25 dB at +0.8 V against 84.5 at -0.8 V.
+def test_mirrored_gains_give_the_same_least(tmp_path):
+    run_folder(tmp_path)
+    lines = (CASES / "gain_points.txt").read_text().splitlines()
+    mirrored = [lines[0]] + [f"{-float(target):g} {gain}" for target, gain in map(str.split, lines[1:])]
+    (tmp_path / "gain_points.txt").write_text("\n".join(mirrored) + "\n")
+    code, figures, message = post("ota_dc", tmp_path)
+    assert code == 0, message
+    assert figures == pytest.approx({**GAINS, **MARGINS})
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("0.55 91\n", "", "missing targets [0.55]"),
+    ("0.55 91\n", "0.55 \n", "no value on the line '0.55'"),
+    ("0.55 91\n", "0.55 9l\n", "unreadable line"),
+    ("0.55 91\n", "0.55 nan\n", "not finite"),
+    ("0.55 91\n", "0.55 91\n0.55 91\n", "0.55 V appears twice"),
+    ("0.55 91\n", "0.85 91\n", "unexpected [0.85]"),
+    ("target gain_db", "target gain", "the first line"),
+])
+def test_broken_gain_table_fails(tmp_path, old, new, says):
+    run_folder(tmp_path)
+    edit(tmp_path / "gain_points.txt", old, new)
+    code, figures, message = post("ota_dc", tmp_path)
+    assert code != 0 and not figures
+    assert says in message
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("0.6 0.599992", "0.6 0.5985", "held 0.5985 V where 0.6 V"),
+    ("-0.6 -0.599991", "-0.6 0.599991", "held 0.599991 V where -0.6 V"),
+    ("0 -4.41734E-07\n", "", "missing targets [0.0]"),
+])
+def test_servo_off_target_fails(tmp_path, old, new, says):
+    run_folder(tmp_path)
+    edit(tmp_path / "held.txt", old, new)
+    code, figures, message = post("ota_dc", tmp_path)
+    assert code != 0 and not figures
+    assert says in message
+
+
+@pytest.mark.parametrize("name", ["gain_points.txt", "held.txt"])
+def test_missing_point_table_fails(tmp_path, name):
+    run_folder(tmp_path)
+    (tmp_path / name).unlink()
+    code, figures, message = post("ota_dc", tmp_path)
+    assert code != 0 and not figures
+    assert f"{name}: no such table" in message
 
 
 def test_dummy_and_booster_are_left_out(tmp_path):

@@ -28,9 +28,11 @@ cwirep outp vss 100f
 cwiren outn vss 100f
 
 * BENCH EQUIPMENT: DC PATH
-* Only the differential output feeds back through 1 Gohm, so the summing nodes sit at vcmi.
+* Only the differential output feeds back, so the summing nodes sit at vcmi. 1 Mohm puts the
+* path's corner near 100 kHz, three decades below the loop's unity-gain frequency, and lets
+* ngspice's transient operating point move the summing nodes within its 10 us.
 edcp dcp vcmi outp outn 1
 edcn dcn vcmi outp outn -1
-rdcp dcp sump 1g
-rdcn dcn sumn 1g
+rdcp dcp sump 1meg
+rdcn dcn sumn 1meg
 .ends amplify_network
