@@ -48,9 +48,11 @@ bsampled sampled 0 v = (v(xstage.xmdac.bottomp1) + v(xstage.xmdac.bottomp2) + v(
 + + v(xstage.xmdac.bottomn4))/4 + v(xstage.sumn) - (v(voutn) - v(xstage.sumn))/4 + parasitic*v(xstage.sumn)
 
 * BENCH EQUIPMENT: CAPACITANCE PROBES
-* A test current into the positive summing node, and one bench copy of the Cu unit, both off during
-* the noise runs.
-iprobe 0 xstage.sump dc 0 ac 0
+* Equal and opposite test currents into the summing nodes, and one bench copy of the Cu unit, all
+* off during the noise runs. A probe on one node alone lets the tail follow, which hides about half
+* of the input pair's Cgs.
+iprobep 0 xstage.sump dc 0 ac 0
+iproben 0 xstage.sumn dc 0 ac 0
 vunit unittop 0 dc 0 ac 0
 xunit unittop 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 btemperature kelvin 0 v = temper + 273.15
@@ -67,11 +69,13 @@ op
 let kelvin = v(kelvin)
 set kelvin_value = "$&kelvin"
 alter @vinp_src[acmag] = 0
-alter @iprobe[acmag] = 1
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+alter @iproben[acphase] = 180
 alter @vunit[acmag] = 1
 ac lin 1 1meg 1meg
 let omega = 2*pi*1e6
-let total_f = imag(1/v(xstage.sump))/omega
+let total_f = (imag(1/v(xstage.sump)) - imag(1/v(xstage.sumn)))/(2*omega)
 let unit_f = abs(imag(i(vunit)))/omega
 let ratio = (total_f - 5*unit_f)/(4*unit_f)
 let total_ff = 1e15*total_f
@@ -83,7 +87,8 @@ echo "unit_ff = $&unit_ff"
 echo "parasitic_ff = $&parasitic_ff"
 echo "sampled_hand_uv = $&hand_uv"
 alter @vinp_src[acmag] = 1
-alter @iprobe[acmag] = 0
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
 alter @vunit[acmag] = 0
 alterparam parasitic = $&ratio
 alterparam released = 0
