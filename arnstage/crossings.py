@@ -300,6 +300,7 @@ def write_results(state, corners, rows, runs):
                     corner.get("res", ""), corner.get("cap", "")]
                    for corner in corners if corner["name"] in {run["corner"] for run in runs}]
     dirty = "with uncommitted changes" if state["dirty"] else "clean"
+    ramped = any("incm" in run for run in runs)
     text = "\n".join([
         "Corner crossings",
         "================",
@@ -308,7 +309,8 @@ def write_results(state, corners, rows, runs):
         "",
         "The locked corners pair slow devices with high resistors and capacitors and fast devices with",
         "low ones. We run each block's shortest testbench once at the two crossings that the ranges also",
-        "allow, and the ramp at ss_cold and ff_hot with the input common mode moved by 50 mV either way.",
+        *(["allow, and the ramp at ss_cold and ff_hot with the input common mode moved by 50 mV either way."]
+          if ramped else ["allow. The ramps at moved input common modes (``RAMP=1``) were not run this time."]),
         "These runs are outside CI. Each is one ``signoff sim`` with no mismatch samples, on a generated",
         "copy of the sign-off configuration whose only change is the two added corners.",
         "",

@@ -102,18 +102,29 @@ Five corners and the drawn OTA
   risers, equally far from both outputs. The net coupling fell to about 0.09 fF, and ``gain`` at tt gave
   0.020 %.
 - **No operating point at ss_cold_low.** Among the crossings, ``ota_dc`` and ``booster`` at ss,
-  1.62 V, −40 °C with low resistors and capacitors did not finish in 30 minutes. Three attempts are
-  recorded. (1) As written, every ``ac`` point needs gmin and then source stepping, and the run gave
-  93.7 to 97.4 dB over −0.8 to −0.2 V before it was stopped, so the OTA has its gain there. (2) ``.nodeset``
-  values from tt did not help the booster bench. (3) Where source stepping fails, ngspice's transient
-  operating point converges, but at −0.3 and −0.1 V it lands on a second equilibrium with 21 to 25 dB:
-  a single ``op`` at −0.3 V (7 s) shows the n side's PMOS-cascode booster output at 6 mV and the p side's
-  NMOS-cascode booster output at 1.59 V, both boosters at a rail with their cascodes in triode, and the
-  DC servo 1.27 V off its target. The transient benches start every phase from the ph1 short, and
-  ``settle``, ``startup`` and ``cmloop`` meet their rows at this corner, so the stage was not seen to enter
-  that state. The bench cause is the DC servo's Newton solve, and a guard against a railed booster (a
-  clamp or a start-up path) is not built. The case stays listed in ``signoff/pending`` with its best
-  figure.
+  1.62 V, −40 °C with low resistors and capacitors did not finish in 30 minutes, and where they did
+  finish a point, at −0.3 and −0.1 V, it showed 21 to 25 dB with both boosters at a rail. That state
+  was made by the benches, not by the OTA. Newton's method from zero fails at this corner, gmin and
+  source stepping often fail after it, and ngspice then falls back on its transient operating point,
+  which runs for 10 µs. The ``ota_dc`` servo integrated through 1 GΩ into 1 F, and the amplify network
+  fed the summing nodes through 1 GΩ, so neither could move in that time. The OTA sat open loop on its
+  own input (−5.5 mV) and railed, with the servo 1.27 V off its target. Three more points were met
+  on the way to the fix:
+
+  - a servo gain of 100 in place of the integrator still defeated Newton's method, where a gain of one
+    does not;
+  - ``.nodeset`` values from tt did not help, because the booster loops need seeds from their own
+    corner on their internal nodes;
+  - at ff_cold the sampler's gate buffers in the amplify network, left unseeded, sent every booster
+    operating point to gmin stepping.
+
+  The ``ota_dc`` servo now drives the input from the output error with unity gain and no integrator,
+  and the network's DC path is 1 MΩ. Both benches first solve one operating point at reltol 1e-3, whose
+  node voltages seed every later operating point of the run, and the sampler's buffers are seeded at
+  the rails. Every later point then converges by Newton's method alone. At ss_cold_low ``ota_dc`` gives
+  96.3 dB over ±0.6 V and 93.7 dB at ±0.8 V in 27 s, and ``booster`` 50.6° in 35 s. The design review
+  also found that a stage started from the railed state recovers within one ph1 (0.010 mV at 20 ns
+  into the next amplify phase), so no clamp or start-up path is needed for the boosters.
 
 
 Real-number model
