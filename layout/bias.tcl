@@ -241,13 +241,13 @@ rect m1 -1.64 [expr {$y + 0.66}] 0 [expr {$y + 0.87}]
 set well_bottom [expr {$next + 0.8}]
 set next [row 5 [expr {$next + 1.2}] [list \
     [list $pfet 0.42 8 vdd vss startx] \
-    [list $plvt 1.4 0.35 vbpc vbpc vdd] \
+    [list $plvt 1.35 0.35 vbpc vbpc vdd] \
 ] {startx {0 0.26} vbpc {-0.5 0.26}}]
 
 set next [row 6 $next [list \
     [list $plvt 10 0.35 - - -] \
     [list $plvt 10 0.35 nbcsrc vbpc vbnc] \
-    [list $plvt 10 0.35 vsetp vbpc vbp] \
+    [list $plvt 10 0.38 vsetp vbpc vbp] \
     [list $plvt 10 0.35 cmisrc vbpc vcmi] \
     [list $plvt 10 0.35 cmsrc vbpc vbcm] \
     [list $plvt 10 0.35 - - -] \

@@ -28,13 +28,13 @@ xclamplower clampmid clampmid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12
 
 * PMOS REFERENCE
 xpref vsetp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit of the OTA sources
-xprefc vbp vbpc vsetp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA/um like the OTA PMOS cascodes
+xprefc vbp vbpc vsetp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.38 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ longer than the OTA cascodes, which moves 23 to 30 mV of Vds from the sources to the cascodes
 xprefnc vbp vbnc prefn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds the sink below at vsetn
 xprefn prefn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PMOS CASCODE GATE
 * The same for vsetp and the sources.
-xpbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ about seven times the cascode density
+xpbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.35 l=0.35 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ about seven times the cascode density
 xpbcnc vbpc vbnc pbcn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpbcn pbcn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
