@@ -10,6 +10,7 @@ MARGINS = {
     "margin_pcascodes_mv": 50.0, "margin_ncascodes_mv": 40.0, "margin_sinks_mv": 130.0,
 }
 GAINS = {"gain_0p4_db": 95.5, "gain_0p6_db": 91.0, "gain_0p8_db": 81.25}
+SERVO = {"servo_error_mv": 0.009}  # 0.599991 V held at +-0.6 V, against 0.000442 mV at 0 V
 
 
 def run_folder(folder, netlist="ota_core_schematic.spice"):
@@ -33,7 +34,7 @@ def test_least_margin_of_each_group(tmp_path):
     run_folder(tmp_path)
     code, figures, message = post("ota_dc", tmp_path)
     assert code == 0, message
-    assert figures == pytest.approx({**GAINS, **MARGINS})
+    assert figures == pytest.approx({**GAINS, **SERVO, **MARGINS})
 
 
 # KNOWN GAINS
@@ -47,7 +48,7 @@ def test_mirrored_gains_give_the_same_least(tmp_path):
     (tmp_path / "gain_points.txt").write_text("\n".join(mirrored) + "\n")
     code, figures, message = post("ota_dc", tmp_path)
     assert code == 0, message
-    assert figures == pytest.approx({**GAINS, **MARGINS})
+    assert figures == pytest.approx({**GAINS, **SERVO, **MARGINS})
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -67,12 +68,25 @@ def test_broken_gain_table_fails(tmp_path, old, new, says):
     assert says in message
 
 
-@pytest.mark.parametrize("old, new, says", [
-    ("0.6 0.599992", "0.6 0.5985", "held 0.5985 V where 0.6 V"),
-    ("-0.6 -0.599991", "-0.6 0.599991", "held 0.599991 V where -0.6 V"),
-    ("0 -4.41734E-07\n", "", "missing targets [0.0]"),
+# A low-gain OTA cannot hold its target, and its gain must still be printed.
+@pytest.mark.parametrize("old, new, error", [
+    ("0.6 0.599992", "0.6 0.5985", 1.5),
+    ("-0.6 -0.599991", "-0.6 -0.5965", 3.5),
 ])
-def test_servo_off_target_fails(tmp_path, old, new, says):
+def test_servo_error_is_the_worst_target(tmp_path, old, new, error):
+    run_folder(tmp_path)
+    edit(tmp_path / "held.txt", old, new)
+    code, figures, message = post("ota_dc", tmp_path)
+    assert code == 0, message
+    assert figures["servo_error_mv"] == pytest.approx(error)
+    assert figures["gain_0p6_db"] == pytest.approx(91.0)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("0 -4.41734E-07\n", "", "missing targets [0.0]"),
+    ("0 -4.41734E-07\n", "0 \n", "no value on the line '0'"),
+])
+def test_broken_held_table_fails(tmp_path, old, new, says):
     run_folder(tmp_path)
     edit(tmp_path / "held.txt", old, new)
     code, figures, message = post("ota_dc", tmp_path)
@@ -96,7 +110,7 @@ def test_dummy_and_booster_are_left_out(tmp_path):
         edit(tmp_path / table, last, last.replace("0.05", "0.95").replace("0.3", "0.9"))
     code, figures, message = post("ota_dc", tmp_path)
     assert code == 0, message
-    assert min(figures.values()) == pytest.approx(40.0)
+    assert min(value for name, value in figures.items() if name.startswith("margin_")) == pytest.approx(40.0)
 
 
 # BROKEN RUN FOLDERS
