@@ -122,7 +122,7 @@ Five corners and the drawn OTA
   and the network's DC path is 1 MΩ. Both benches first solve one operating point at reltol 1e-3, whose
   node voltages seed every later operating point of the run, and the sampler's buffers are seeded at
   the rails. Every later point then converges by Newton's method alone. At ss_cold_low ``ota_dc`` gives
-  96.3 dB over ±0.6 V and 93.7 dB at ±0.8 V in 27 s, and ``booster`` 50.6° in 35 s. The design review
+  94.0 dB over ±0.6 V and 92.0 dB at ±0.8 V in 9 s, and ``booster`` 51.3° in 19 s. The design review
   also found that a stage started from the railed state recovers within one ph1 (0.010 mV at 20 ns
   into the next amplify phase), so no clamp or start-up path is needed for the boosters.
 
