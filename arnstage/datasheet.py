@@ -28,6 +28,7 @@ SOURCES = {
     "ramp": "extracted OTA",
     "sine": "extracted OTA",
     "startup": "extracted OTA",
+    "overload": "extracted OTA",
     "comp": "schematic",
     "model": "model",
     "logic": "RTL",

@@ -124,12 +124,15 @@ Every clock edge is placed as below in each 50 ns cycle.
      - 0
    * - ph1e falls: the summing nodes are released and the comparators latch
      - 22.0
-   * - ph1 falls: the input switches open and the output short is released
+   * - ph1 falls: the input switches open, and the output short stays closed
      - 22.5
    * - clk rises: the encoder registers the DAC select decoded from ``therm``
      - 24.0
-   * - ph2 rises: the DAC and Cf close the loop
+   * - ph2 rises: the DAC plates and unit 4 are driven, and Cf closes the loop
      - 25.5
+   * - the output short is released, once a replica of the slowest plate switch has charged its dummy
+       unit to vcm
+     - 25.5 + 0.65 to 1.5
    * - ph2 falls: the next stage samples the residue
      - 45.5
 
@@ -168,8 +171,8 @@ counted at 3,000 µm². The estimate is not a layout and is marked as one.
      - Area (µm²)
      - From
    * - ``ota`` (core and four boosters, top cell)
-     - 52.6 × 139.0
-     - 7,311
+     - 58.0 × 139.1
+     - 8,068
      - drawn
    * - ``ota_core``
      - 45.0 × 73.0
@@ -193,7 +196,7 @@ counted at 3,000 µm². The estimate is not a layout and is marked as one.
      - estimate
    * - ``arnstage``
      -
-     - about 18,300 (0.018 mm²)
+     - about 19,100 (0.019 mm²)
      - drawn cells plus the estimate
 
 Power
@@ -237,8 +240,11 @@ Noise
 -----
 
 ``noise`` is a ``.noise`` estimate, because ngspice has no periodic noise analysis. The sampled term is kT
-of the whole summing node over Cs², which at tt and 85 °C is 1379 fF and 117.4 µV, above the 99.2 µV of the
-``.noise`` run of the sampling network, so the larger is used. The amplify-phase noise splits over the
+of the whole summing node over Cs², which at tt and 85 °C is 1430 fF and 119.6 µV, above the 102.9 µV of the
+``.noise`` run of the sampling network, so the larger is used. The summing-node capacitance is measured
+with equal and opposite probes on both summing nodes, so the input pair's Cgs counts whole. By hand,
+√(2kT·1430 fF)/(4 × 248.65 fF) at 358.15 K is 119.57 µV, as the run prints. The amplify-phase noise
+splits over the
 device groups as below, in percent of its output noise power, from ngspice's per-device noise in the
 ``noise`` runs at 85 °C of the CI run named under Results. The tail and the bias give under 0.001 %.
 
@@ -269,11 +275,59 @@ leaves' own:
 ===============  ================  ==================
 Net              Top cell (fF)     Leaves alone (fF)
 ===============  ================  ==================
-foldp / foldn    108.90 / 109.42   108.83 / 109.35
-sinkp / sinkn    36.77 / 36.19     36.69 / 36.10
-pcascp / pcascn  34.14 / 35.42     34.07 / 35.35
-ncascp / ncascn  18.55 / 17.50     18.42 / 17.37
+foldp / foldn    112.38 / 112.61   112.31 / 112.53
+sinkp / sinkn    38.82 / 38.06     38.73 / 37.96
+pcascp / pcascn  35.39 / 36.54     35.34 / 36.50
+ncascp / ncascn  19.52 / 18.22     19.41 / 18.11
 ===============  ================  ==================
+
+The supply reaches the core on metal4. A 2 µm metal4 rail beside the core carries each supply pin, every
+source and sink row has a metal4 strap of its own, and each strap is fed from its row's metal2 rail line
+through nine via2 and via3 stacks. Each segment carries its current within the kit's limits at 90 °C:
+
+===========================  ==================================  ==========  ===================  =============
+Net                          Segment                             Current     Width or cuts        Limit
+===========================  ==================================  ==========  ===================  =============
+vdd                          metal4 rail and pin                 1.44 mA     2.0 µm               13.6 mA
+vdd                          core spine, metal4                  1.20 mA     3.0 µm               20.4 mA
+vdd                          strap over source row 7 and row 8   0.60 mA     6.0 µm               40.8 mA
+vss                          metal4 rail and pin                 0.84 mA     2.0 µm               13.6 mA
+vss                          strap over the sink row             0.60 mA     5.0 µm               34 mA
+tailsource                   strap over the tail row and pin     0.60 mA     5.0 µm               34 mA
+vdd, vss, tailsource         via2 and via3 stacks of a strap     0.60 mA     9 × (6 + 6) cuts     0.48 mA a cut
+vdd, vss, tailsource         row rail line, metal2               0.60 mA     1.0 µm               2.8 mA
+vdd, vss, tailsource         rail strip, via1                    40 µA       3 cuts               0.87 mA
+vdd, vss                     rail to a booster bus, via2, via3   0.128 mA    3 + 3 cuts           1.44 mA
+vdd, vss                     booster bus, metal2                 0.128 mA    0.4 µm               1.12 mA
+foldp, foldn                 drain line to riser, via2           0.32 mA     1 cut                0.48 mA
+foldp, foldn                 riser, metal3                       0.60 mA     0.4 µm               2.72 mA
+sinks, outputs, tail         riser, via2                         0.30 mA     1 cut                0.48 mA
+===========================  ==================================  ==========  ===================  =============
+
+The core's currents are from the capacitance-only extraction at tt, and the boosters' are their design
+values (56 µA a rail for each NMOS-cascode booster, 64 µA for each PMOS-cascode one). A stack carries at
+most 0.10 mA a cut even if it took its row's whole current. ``make rc-check``, outside CI, runs
+``ota_loop`` at tt and ff_hot on the top cell extracted with wire resistance as well, and writes its
+figures to the supply-drop note beside this datasheet, which names the commit it ran on. There the
+lowest source terminal of the core sits 0.99 mV below the vdd pin (33.7 mV on commit 0443d94, before the
+rails were redrawn, with only the check added), against the 3 mV that the design allows, and the core's source current is within 1.2 % of the
+capacitance-only run.
+
+The output risers run to the left of the input pair and both input pins leave on the right, so no input
+line crosses an output. The capacitance from each output to each input, in the capacitance-only
+extraction of the top cell (``signoff extract signoff/ota.toml ota``) on the commits named, is:
+
+===========  ==================  ===============
+Pair         0443d94 (fF)        54cfdad (fF)
+===========  ==================  ===============
+inp, outp    0.1858              0.0483
+inn, outn    0.1253              0.0082
+inp, outn    0.0897              0.0070
+inn, outp    0.0414              0.0222
+===========  ==================  ===============
+
+Each output feeds back positively to the input on its own side, so the net coupling is 0.041 fF at inp and
+−0.014 fF at inn, against 0.096 and 0.084 fF before and the 0.05 fF that the gain budget allows.
 
 .. figure:: ota_layout.png
 

@@ -320,3 +320,115 @@ residue steps against the model.
      - low
      - The fault's note and the README say so.
      - The ``faults`` check of ``signoff/arnstage.toml``
+
+Review of the drawn OTA, the model and the benches
+--------------------------------------------------
+
+The stage with its drawn OTA, model, encoder and flow was read once more as netlists, layout scripts,
+benches and waveforms, and the top cell was run with its wire resistance extracted. The cases below were
+each checked against the files and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DV-1
+     - The top cell's supply ran on 0.4 µm metal2 buses with single via2 cuts, past the kit's current
+       limits at 90 °C. With wire resistance extracted the core's sources sat 33.7 mV below the vdd pin,
+       each source finger carried 14 to 15 µA of its 20 µA and the outputs sat at 0.16 V.
+     - high
+     - Metal4 rails and a metal4 strap over every source and sink row, fed through via arrays. Every
+       segment within the kit's limits (datasheet, the drawn OTA).
+     - ``make rc-check`` (outside CI) and its results: 0.99 mV at tt and ff_hot.
+       ``loop_phase_margin_drawn`` in ``signoff/ota.toml``.
+   * - DV-2
+     - Source row 7 reached vdd only through the tap rings and the n-well, 4.5 to 6 mV below row 8.
+     - medium
+     - Row 7 strapped like row 8.
+     - ``make rc-check``: the source terminals spread by 0.60 mV.
+   * - DV-3
+     - The output risers crossed the input pair and the input pins: 0.186 fF inp to outp, about 0.09 fF
+       net against the 0.05 fF that the gain budget allows.
+     - low
+     - Both output risers left of the pair, both input pins on the right.
+     - The coupling table of the datasheet (0.041 and −0.014 fF net). ``gain_error`` on the extracted core.
+   * - DV-4
+     - ``model_agreement`` missed at ff_hot on a static compression at the ends of the range, which the
+       model's linear transfer could not take, and the failure note blamed the first wrong-way move.
+     - high
+     - A third-order input term in the model's static transfer and in its fit. Note and pending rows
+       corrected.
+     - ``model_agreement`` at five corners on the held-out steps.
+   * - DV-5
+     - The output short opened 0.15 ns after ph2 at tt, before the plate switches' gates had crossed
+       mid-supply, so the OTA slewed the wrong way on the kick of the opening input switches.
+     - medium
+     - The short is held until a replica of the slowest plate switch has charged a dummy unit to vcm.
+     - ``short_release_gap`` at five corners (``settle``), which also prints the summing node's kick.
+       ``settling_10ns`` (stretch), ``model_agreement_5ns`` and ``model_agreement_10ns``.
+   * - DV-6
+     - Fitted parameters sat on their bounds, and tau was a curve-fit value rather than the late tail's.
+     - medium
+     - A fitted parameter that ends on its bound fails the model bench. Tau is read from the late tail.
+     - The ``model`` bench's own exit status at each corner.
+   * - DV-7
+     - The "second equilibrium" of ``ota_dc`` and ``booster`` at ss_cold_low was made by the benches'
+       servos, which integrated through 1 GΩ into 1 F and could not move during ngspice's transient
+       operating point.
+     - medium
+     - Servos without the slow integrator, every operating point seeded from one solved at reltol 1e-3.
+       An overload bench shows that the stage recovers from the railed state.
+     - ``ota_gain_0p6``, ``ota_gain_0p8`` and ``booster_phase_margin`` at ss_cold_low (``make crossings``:
+       94.0 dB, 92.0 dB, 51.3°). ``overload_recovery`` at five corners.
+   * - DV-8
+     - The noise bench's capacitance probe drove one summing node, so half of the input pair's Cgs was
+       missed and the sampled term read 117.4 µV instead of about 119 µV.
+     - low
+     - Equal and opposite probes on both summing nodes.
+     - ``input_noise``: the sampled term at tt is 119.6 µV, as the hand check gives.
+   * - DV-9
+     - The loop benches' amplify network stood for the four DAC switches with 25 Ω.
+     - low
+     - Each bottom plate on its own closed mid-level switch pair, with the open switches beside it.
+     - ``loop_phase_margin``, ``booster_ratio``, ``booster_phase_margin`` at five corners.
+   * - DV-10
+     - The PMOS cascodes kept 4.6 mV of Vds − Vdsat at ±0.6 V at ff_hot.
+     - low
+     - The PMOS cascode replica in the bias at L = 0.38 µm and its gate diode at 1.35 µm wide. Every OTA
+       device keeps 35 mV or more at ±0.6 V at every corner. The bias block's ``cmisrc`` keeps 17.1 mV at
+       ss_cold, because more would take a wider ``cmisrcc``.
+     - The margins that ``ota_dc`` prints at five corners.
+
+Review of the plan change for the drawn blocks and the modes
+------------------------------------------------------------
+
+The plan change was reviewed once by reading the specification, the plan, the built netlists, benches and
+configurations. The two cases that bear on the stage as it is now are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PL-2
+     - A plate gate crossing mid-supply is not a landed plate: at ss_cold the unit-4 VCM switch has
+       about 10 mV of gate drive then, and each plate needs a few RC after its gate settles.
+     - medium
+     - The short stays closed through the gap and is released from a replica of the slowest plate switch
+       on a dummy unit. The gap from the last landing to the release is a project row.
+     - ``short_release_gap`` at five corners.
+   * - PL-5
+     - CI extracts capacitance only, so a later layout edit can bring back the supply drop unseen.
+     - medium
+     - ``make rc-check`` is rerun with every change to a layout script, and its results name the commit
+       they ran on and the last change under ``layout/``.
+     - The results of ``make rc-check``.

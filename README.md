@@ -103,6 +103,7 @@ CI, at the corners named.
 | `gain` | 200 ps | within 0.0016 % of 20 ps, at tt (100 ps read within 0.002 % of 10 ps) |
 | `power` | 200 ps, reltol 1e-3 | 3.055 against 3.056 mW at 50 ps, and 3.0555 against 3.0549 mW at reltol 1e-4, at tt |
 | `ramp` | 400 ps, reltol 1e-3 | every cycle's residue within 0.067 mV of 200 ps, which read within 0.011 mV of 100 ps at reltol 1e-4, at tt |
+| `overload` | 400 ps, reltol 1e-3 | recovery within 0.005 mV of 50 ps at reltol 1e-4 (0.010 against 0.015 mV), at tt |
 | `sine` | 200 ps, reltol 1e-3 | within 0.015 mV of 100 ps at reltol 1e-4, at tt |
 | `comp` | 50 ps | a 61 mV input span in place of 121 mV gave the same offset, at tt |
 | `startup` | 1 ns, reltol 1e-3 | start-up time within one 50 ns cycle and final CM error within 1.6 mV of reltol 1e-4, at tt, −40 and 85 °C |
@@ -169,6 +170,7 @@ installed from `requirements.txt` by the commands below.
 | `make driver-timing` | Outside CI: the drivers' delays, the select load and the decision edges that `flow/encoder.sdc` takes, from the whole stage at ss_hot and ss_cold |
 | `make gate-level` | Outside CI: the routed netlist of `make flow` in Icarus with SDF at each Liberty corner, with a decision edge swept across `clk` at every code step |
 | `make power-blocks` | Outside CI: the power deck with each block on its own supply ammeter, at tt, for the datasheet's power table |
+| `make rc-check` | Outside CI: `ota_loop` at tt and ff_hot on the top cell extracted with wire resistance, against a capacitance-only run, written to `doc/rc_check.rst` with the commit it ran on. Rerun after every change under `layout/` |
 | `make crossings` | Outside CI: each block's shortest bench at the crossed corners `ss_cold_low` and `ff_hot_high`, written to `doc/crossings.rst` (`RAMP=1` adds the ramp at two input common modes) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
