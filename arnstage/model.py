@@ -13,9 +13,10 @@ from .records import RecordError, read_record
 from .simulate import BENCHES, MODEL, SimulationError, environment, icarus, ngspice
 
 PH1E, PH2, VIN, VOUT = "v(ph1e)", "v(ph2)", "v(vinp,vinn)", "v(voutp,voutn)"
+SUMMING = "v(xstage.sump,xstage.sumn)"
 UP = ["v(up1)", "v(up2)", "v(up3)"]
 DOWN = ["v(dn1)", "v(dn2)", "v(dn3)"]
-STAGE_VECTORS = [PH1E, PH2, VIN, VOUT] + UP + DOWN
+STAGE_VECTORS = [PH1E, PH2, VIN, VOUT, SUMMING] + UP + DOWN
 COMP_VECTORS = [comp.CLKC, comp.VIN, comp.VREF, comp.Q]
 
 # Cycle 0 of the stage deck only warms the CMFB up. The next FITTED cycles are fitted, and the last
@@ -42,7 +43,8 @@ def select_bits(columns, names, at):
 
 
 def amplify_phases(columns):
-    """Every amplify phase after the warm-up: sampled input, DAC level and residue against time (ns)."""
+    """Every amplify phase after the warm-up: sampled input, DAC level, residue and summing node against
+    time (ns)."""
     time = columns["time"]
     rises = measure.crossings(time, columns[PH2], rising=True)
     samples = measure.crossings(time, columns[PH1E], rising=False)
@@ -58,7 +60,8 @@ def amplify_phases(columns):
             raise measure.MeasureError("a DAC unit is selected up and down at once")
         t = np.arange(0.0, PHASE_NS + SAMPLE_NS / 2, SAMPLE_NS)
         v = measure.sample(time, columns[VOUT], rise + t * 1e-9)
-        steps.append((stagemodel.Step(vin, sum(up) - sum(down), t, v), up, down))
+        summing = measure.sample(time, columns[SUMMING], rise + t * 1e-9)
+        steps.append((stagemodel.Step(vin, sum(up) - sum(down), t, v, summing), up, down))
     if len(steps) != FITTED + HELD_OUT:
         raise measure.MeasureError(f"{len(steps)} amplify phases after the warm-up, where the deck has "
                                    f"{FITTED} to fit and {HELD_OUT} to judge")
@@ -137,9 +140,14 @@ def figures(fitted, comparator_offset, held_out, own, sndr):
         "gain_error_pct": 100.0 * fitted.GAIN_ERROR,
         "dac_error_pct": 100.0 * fitted.DAC_ERROR,
         "offset_mv": 1e3 * fitted.OFFSET,
-        "tau_ns": fitted.TAU,
+        "cubic_mv": 1e3 * fitted.CUBIC,
+        "feedback_factor": fitted.FEEDBACK,
+        "kick_v_per_v": fitted.KICK,
+        "landing_ns": fitted.LANDING,
+        "dead_time_ns": fitted.DEAD_TIME,
         "slew_v_per_ns": fitted.SLEW,
-        "delay_ns": fitted.DELAY,
+        "tau_ns": fitted.TAU,
+        "knee_mv": 1e3 * stagemodel.knee(fitted),
         "doublet_pct": 100.0 * fitted.DOUBLET,
         "doublet_tau_ns": fitted.DOUBLET_TAU,
         "doublet_input_pct": 100.0 * fitted.DOUBLET_INPUT,

@@ -1,7 +1,7 @@
-from dataclasses import asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields, replace
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 VREF = 0.8
 
@@ -17,11 +17,15 @@ class Parameters:
     GAIN_ERROR: float = 0.0
     DAC_ERROR: float = 0.0
     OFFSET: float = 0.0
-    TAU: float = 1.3
-    SLEW: float = 1.0
-    DELAY: float = 0.2
+    CUBIC: float = 0.0
+    FEEDBACK: float = 0.17
+    KICK: float = 0.0
+    LANDING: float = 0.4
+    DEAD_TIME: float = 0.3
+    SLEW: float = 0.5
+    TAU: float = 1.5
     DOUBLET: float = 0.0
-    DOUBLET_TAU: float = 5.0
+    DOUBLET_TAU: float = 10.0
     DOUBLET_INPUT: float = 0.0
 
     def vector(self):
@@ -35,46 +39,241 @@ class Parameters:
         return asdict(self)
 
 
-# Loose physical bounds, in the order of the fields above
-LOWER = np.array([-1.0, -1.0, -0.5, 0.05, 0.01, -2.0, -0.5, 0.05, -0.5])
-UPPER = np.array([1.0, 1.0, 0.5, 50.0, 50.0, 5.0, 0.5, 200.0, 0.5])
+# Read from the record before the fit, and held fixed in it
+MEASURED = ("FEEDBACK", "KICK", "LANDING", "TAU")
+
+# Physical ranges of the fitted parameters. A fit that ends on one of them has not found the quantity
+# that the parameter names, so it fails.
+BOUNDS = {
+    "GAIN_ERROR": (-0.01, 0.01),
+    "DAC_ERROR": (-0.01, 0.01),
+    "OFFSET": (-0.02, 0.02),
+    "CUBIC": (-0.01, 0.01),
+    "DEAD_TIME": (0.0, 3.0),
+    "SLEW": (0.05, 5.0),
+    "DOUBLET": (-0.05, 0.05),
+    "DOUBLET_TAU": (None, 100.0),
+    "DOUBLET_INPUT": (-0.05, 0.05),
+}
+FITTED = tuple(BOUNDS)
+
+# A slow doublet decays at least this many times more slowly than the main pole
+SLOW_DOUBLET = 1.5
+
+# Fraction of a parameter's range within which it counts as ended on its bound
+ON_BOUND = 1e-3
 
 
 # EQUATIONS
 def target(vin, level, p):
-    """Residue that the phase settles to: 4 (1 - g) (vin - d VREF (1 - e) / 4) + offset."""
-    return 4.0 * (1.0 - p.GAIN_ERROR) * (vin - level * VREF * (1.0 - p.DAC_ERROR) / 4.0) + p.OFFSET
+    """Settled residue: 4 (1 - g) (vin - d VREF (1 - e) / 4) + offset + cubic (vin / VREF)^3."""
+    return (4.0 * (1.0 - p.GAIN_ERROR) * (vin - level * VREF * (1.0 - p.DAC_ERROR) / 4.0) + p.OFFSET
+            + p.CUBIC * (vin / VREF) ** 3)
+
+
+def knee(p):
+    """Summing-node error at which the input pair steers tanh(1) of its tail (V)."""
+    return p.FEEDBACK * p.SLEW * p.TAU
 
 
 def slewed(step, t, p):
-    """Step response of de/dt = -SLEW tanh(e / (SLEW TAU)): sinh(e / (SLEW TAU)) decays as exp(-t / TAU)."""
-    knee = p.SLEW * p.TAU
-    x0 = abs(step) / knee
+    """Step response of dv/dt = SLEW tanh(FEEDBACK e / knee) with knee = FEEDBACK SLEW TAU.
+
+    The remaining error e obeys de/dt = -SLEW tanh(e / (SLEW TAU)), so sinh(e / (SLEW TAU)) decays as
+    exp(-t / TAU). The branches keep sinh within range.
+    """
+    scale = p.SLEW * p.TAU
+    x0 = abs(step) / scale
     late = x0 - t / p.TAU
     with np.errstate(over="ignore"):
         if x0 > 30.0:
             x = np.where(late > 30.0, late, np.arcsinh(0.5 * np.exp(np.minimum(late, 30.0))))
         else:
             x = np.where(late > 30.0, late, np.arcsinh(np.sinh(x0) * np.exp(-t / p.TAU)))
-    return step - np.copysign(knee, step) * x
+    return step - np.copysign(scale, step) * x
+
+
+def doublet(step, input_part, t, p):
+    """Slow part of the settling: (DOUBLET step + DOUBLET_INPUT input_part) (exp(-t/DOUBLET_TAU) - exp(-t/TAU))."""
+    return (p.DOUBLET * step + p.DOUBLET_INPUT * input_part) * (np.exp(-t / p.DOUBLET_TAU) - np.exp(-t / p.TAU))
 
 
 def response(step, input_part, t, p):
-    """Output at T (ns) after the response starts, for a final value STEP, as the SV model computes it.
-
-    The doublet takes (DOUBLET step + DOUBLET_INPUT input_part) (exp(-t / DOUBLET_TAU) - exp(-t / TAU))
-    off the step, where INPUT_PART is 4 vin, the swing of all four bottom plates.
-    """
+    """Output T (ns) after the OTA starts towards a final value STEP, excited by INPUT_PART (V)."""
     t = np.asarray(t, dtype=float)
     positive = np.maximum(t, 0.0)
-    doublet = (p.DOUBLET * step + p.DOUBLET_INPUT * input_part) * (
-        np.exp(-positive / p.DOUBLET_TAU) - np.exp(-positive / p.TAU))
-    return np.where(t > 0.0, slewed(step, positive, p) - doublet, 0.0)
+    return np.where(t > 0.0, slewed(step, positive, p) - doublet(step, input_part, positive, p), 0.0)
+
+
+def early_target(vin, p):
+    """Output that the freed OTA heads for while the plates float: the summing node sits at KICK vin."""
+    return -p.KICK * vin / p.FEEDBACK
+
+
+def settling_start(p):
+    return max(p.DEAD_TIME, p.LANDING)
+
+
+def landed_output(vin, p):
+    """Output when the plates land, if the short released it before then."""
+    if p.DEAD_TIME >= p.LANDING:
+        return 0.0
+    return float(slewed(early_target(vin, p), p.LANDING - p.DEAD_TIME, p))
 
 
 def waveform(vin, level, t, p):
-    """Residue at T (ns) after ph2 rises."""
-    return response(target(vin, level, p), 4.0 * vin, np.asarray(t) - p.DELAY, p)
+    """Residue at T (ns) after ph2 rises.
+
+    The output short holds the output at zero for DEAD_TIME. If it opens before the plates land at
+    LANDING, the output first heads for early_target. From the later of the two, it settles towards
+    target from where it is.
+    """
+    t = np.asarray(t, dtype=float)
+    start = settling_start(p)
+    landed = landed_output(vin, p)
+    output = np.zeros_like(t)
+    early = (t > p.DEAD_TIME) & (t <= start)
+    output[early] = slewed(early_target(vin, p), t[early] - p.DEAD_TIME, p)
+    late = t > start
+    output[late] = landed + response(target(vin, level, p) - landed, 4.0 * vin, t[late] - start, p)
+    return output
+
+
+def summing_waveform(vin, level, t, output, p):
+    """Differential summing node for a given output: KICK vin plus FEEDBACK output before the plates
+    land, -FEEDBACK (target - output) after."""
+    t = np.asarray(t, dtype=float)
+    before = p.KICK * vin + p.FEEDBACK * output
+    after = -p.FEEDBACK * (target(vin, level, p) - output)
+    return np.where(t < p.LANDING, before, after)
+
+
+# TRANSISTOR STEPS
+@dataclass
+class Step:
+    """One amplify phase of the transistor run: input, DAC level, residue and summing node against time (ns)."""
+
+    vin: float
+    level: int
+    t: np.ndarray
+    v: np.ndarray
+    summing: np.ndarray
+
+
+def check_steps(steps):
+    if len(steps) < 3:
+        raise FitError("fewer than three amplify phases to fit")
+    for s in steps:
+        if s.t.size < 10 or s.v.shape != s.t.shape or s.summing.shape != s.t.shape:
+            raise FitError("an amplify phase has too few samples or unequal vectors")
+        if not (np.all(np.isfinite(s.v)) and np.all(np.isfinite(s.summing))):
+            raise FitError("an amplify phase has non-finite samples")
+
+
+# SUMMING NODE
+def landing_instant(steps, within=2.0, least=0.05):
+    """Median instant (ns) of the summing node's steepest move in the first WITHIN ns, over the steps
+    whose summing node moves by at least LEAST (V) there."""
+    instants = []
+    for s in steps:
+        inside = s.t <= within
+        t, x = s.t[inside], s.summing[inside]
+        if np.ptp(x) < least:
+            continue
+        slope = np.abs(np.gradient(x, t))
+        k = int(np.argmax(slope))
+        if 0 < k < t.size - 1:
+            # Vertex of the parabola through the three samples around the peak
+            a, b, c = slope[k - 1], slope[k], slope[k + 1]
+            curvature = a - 2.0 * b + c
+            shift = 0.5 * (a - c) / curvature if curvature < 0.0 else 0.0
+            instants.append(t[k] + shift * (t[k + 1] - t[k]))
+        else:
+            instants.append(t[k])
+    if len(instants) < 3:
+        raise FitError("the summing node moves on fewer than three steps, so the plates' landing is not seen")
+    return float(np.median(instants))
+
+
+def summing_node(steps, landing, settled=0.5, until=4.0):
+    """FEEDBACK and KICK from the summing node.
+
+    After the plates land, the summing node is -FEEDBACK (final - output), read from SETTLED ns after
+    the landing to UNTIL ns. Before, it holds KICK vin, read as ph2 rises.
+    """
+    error, summing = [], []
+    for s in steps:
+        window = (s.t >= landing + settled) & (s.t <= until)
+        error.append(s.v[-1] - s.v[window])
+        summing.append(s.summing[window])
+    error, summing = np.concatenate(error), np.concatenate(summing)
+    if error.size < 10 or np.ptp(error) < 0.1:
+        raise FitError("the steps leave too small an error after the landing to read the feedback factor")
+    slope, _ = np.linalg.lstsq(np.column_stack([error, np.ones_like(error)]), summing, rcond=None)[0]
+    feedback = -slope
+    if not 0.02 < feedback < 0.5:
+        raise FitError(f"feedback factor {feedback:.4g} read from the summing node is not that of this stage")
+    vin = np.array([s.vin for s in steps])
+    kick, _ = np.polyfit(vin, np.array([s.summing[0] for s in steps]), 1)
+    return feedback, float(kick)
+
+
+# LATE TAIL
+def tail_time_constant(steps, slow=None, upper=20e-3, lower=1e-3, span=1.5):
+    """Main settling time constant (ns) from the late tail of every step.
+
+    SLOW, when given, holds parameters whose slow doublet is taken off each step first. Each step's
+    window runs from where its error to the 20 ns value last exceeds UPPER (V) to where it first falls
+    below LOWER, and must last SPAN ns. One time constant is shared, with a final value and an
+    amplitude for each window.
+    """
+    windows = []
+    for s in steps:
+        v = s.v if slow is None else s.v + slow_part(s, slow)
+        error = np.abs(v - v[-1])
+        above = np.nonzero(error > upper)[0]
+        if above.size == 0:
+            continue
+        first = above[-1] + 1
+        below = np.nonzero(error[first:] < lower)[0]
+        last = first + below[0] if below.size else s.t.size
+        if s.t[last - 1] - s.t[first] >= span:
+            windows.append((s.t[first:last], v[first:last]))
+    if len(windows) < 3:
+        raise FitError("fewer than three steps have a late tail to read the time constant from")
+
+    def misfit(tau):
+        total = 0.0
+        for t, v in windows:
+            rows = np.column_stack([np.ones_like(t), np.exp(-(t - t[0]) / tau)])
+            total += np.sum((rows @ np.linalg.lstsq(rows, v, rcond=None)[0] - v) ** 2)
+        return total
+
+    result = minimize_scalar(misfit, bounds=(0.1, 20.0), method="bounded", options={"xatol": 1e-5})
+    if not result.success or not 0.11 < result.x < 19.9:
+        raise FitError("the late tail gives no time constant between 0.1 and 20 ns")
+    return float(result.x)
+
+
+def slow_part(step, p):
+    """The slow doublet that P puts on STEP's waveform, so that the main pole's tail can be read alone."""
+    start = settling_start(p)
+    landed = landed_output(step.vin, p)
+    since = np.maximum(step.t - start, 0.0)
+    return np.where(step.t > start, doublet(target(step.vin, step.level, p) - landed, 4.0 * step.vin, since, p), 0.0)
+
+
+# STATIC TRANSFER
+def static_guess(steps, at=20.0):
+    """Gain error, DAC error, offset and cubic term from a fit of the residue at AT ns."""
+    rows = np.array([[s.vin, s.level, 1.0, (s.vin / VREF) ** 3] for s in steps])
+    final = np.array([np.interp(at, s.t, s.v) for s in steps])
+    if np.linalg.matrix_rank(rows) < 4:
+        raise FitError("the steps need several inputs and two DAC levels to tell gain, DAC step, offset "
+                       "and the cubic term apart")
+    slope, dac, offset, cubic = np.linalg.lstsq(rows, final, rcond=None)[0]
+    gain_error = 1.0 - slope / 4.0
+    return gain_error, 1.0 + dac / ((1.0 - gain_error) * VREF), offset, cubic
 
 
 # FIT
@@ -83,39 +282,23 @@ def tolerance(t):
     return 0.5e-3 + 50e-3 * np.exp(-np.asarray(t) / 2.08)
 
 
-@dataclass
-class Step:
-    """One amplify phase of the transistor run: input, DAC level and the residue against time (ns)."""
-
-    vin: float
-    level: int
-    t: np.ndarray
-    v: np.ndarray
-
-
-def static_guess(steps, at=20.0):
-    """Gain error, DAC error and offset from a straight-line fit of the residue at AT ns."""
-    rows = np.array([[s.vin, s.level, 1.0] for s in steps])
-    final = np.array([np.interp(at, s.t, s.v) for s in steps])
-    if np.linalg.matrix_rank(rows) < 3:
-        raise FitError("the steps need two inputs and two DAC levels to tell gain, DAC step and offset apart")
-    slope, dac, offset = np.linalg.lstsq(rows, final, rcond=None)[0]
-    gain_error = 1.0 - slope / 4.0
-    return gain_error, 1.0 + dac / ((1.0 - gain_error) * VREF), offset
-
-
-def slew_guess(steps):
-    largest = max(steps, key=lambda s: abs(s.v[-1]))
-    slope = np.max(np.abs(np.gradient(largest.v, largest.t)))
-    return float(np.clip(slope, LOWER[4] * 2, UPPER[4] / 2))
-
-
 # The rows read the model at these instants (ns)
 INSTANTS = np.array([5.0, 10.0, 20.0])
 
 
-def residuals(vector, steps, instant_weight):
-    p = Parameters.from_vector(vector)
+def bounds_of(measured):
+    lower = np.array([BOUNDS[name][0] for name in FITTED], dtype=object)
+    upper = np.array([BOUNDS[name][1] for name in FITTED], dtype=float)
+    lower[FITTED.index("DOUBLET_TAU")] = SLOW_DOUBLET * measured.TAU
+    return lower.astype(float), upper
+
+
+def with_fitted(base, vector):
+    return replace(base, **{name: float(value) for name, value in zip(FITTED, vector)})
+
+
+def residuals(vector, base, steps, instant_weight):
+    p = with_fitted(base, vector)
     waveforms = [(waveform(s.vin, s.level, s.t, p) - s.v) / tolerance(s.t) for s in steps]
     instants = [(waveform(s.vin, s.level, INSTANTS, p) - np.interp(INSTANTS, s.t, s.v)) / tolerance(INSTANTS)
                 for s in steps]
@@ -128,33 +311,65 @@ def worst_instant(p, steps):
                       / tolerance(INSTANTS)) for s in steps)
 
 
-def fit(steps, doublet_starts=(0.3, 3.0, 10.0), instant_weights=(10.0, 30.0, 100.0)):
-    """Least-squares fit of every parameter to the amplify-phase waveforms, each sample weighted by its tolerance.
+def on_bounds(p, lower, upper):
+    """Fitted parameters that ended within ON_BOUND of their range from a bound."""
+    values = np.array([getattr(p, name) for name in FITTED])
+    margin = ON_BOUND * (upper - lower)
+    return [name for name, value, low, high, room in zip(FITTED, values, lower, upper, margin)
+            if value - low < room or high - value < room]
 
-    The instants that the rows read are added with INSTANT_WEIGHTS times their weight. The doublet
-    time constant can settle on either side of TAU, so the fit starts from each of DOUBLET_STARTS.
-    Of all these fits, the one whose worst error at the instants is least is kept.
-    """
-    if len(steps) < 3:
-        raise FitError("fewer than three amplify phases to fit")
-    for s in steps:
-        if s.t.size < 10 or not np.all(np.isfinite(s.v)):
-            raise FitError("an amplify phase has too few or non-finite samples")
-    gain_error, dac_error, offset = static_guess(steps)
-    best, best_worst = None, np.inf
+
+def measured_parameters(steps):
+    landing = landing_instant(steps)
+    feedback, kick = summing_node(steps, landing)
+    return Parameters(FEEDBACK=feedback, KICK=kick, LANDING=landing, TAU=tail_time_constant(steps))
+
+
+def fit_once(steps, base, doublet_starts, instant_weights):
+    """Best of the fits from every start that ends inside every range, and the parameters that ended on a bound."""
+    lower, upper = bounds_of(base)
+    room = ON_BOUND * (upper - lower)
+    gain_error, dac_error, offset, cubic = static_guess(steps)
+    best, best_worst, bounded = None, np.inf, set()
     for doublet_tau in doublet_starts:
         for weight in instant_weights:
-            start = Parameters(gain_error, dac_error, offset, SLEW=slew_guess(steps), DOUBLET=1e-3,
-                               DOUBLET_TAU=doublet_tau, DOUBLET_INPUT=1e-3)
-            vector = np.clip(start.vector(), LOWER, UPPER)
-            result = least_squares(residuals, vector, args=(steps, weight), bounds=(LOWER, UPPER),
+            start = replace(base, GAIN_ERROR=gain_error, DAC_ERROR=dac_error, OFFSET=offset, CUBIC=cubic,
+                            DEAD_TIME=max(base.LANDING - 0.1, 0.05), SLEW=0.5, DOUBLET=0.0,
+                            DOUBLET_TAU=max(doublet_tau, 2.0 * base.TAU), DOUBLET_INPUT=0.0)
+            vector = np.clip([getattr(start, name) for name in FITTED], lower + 2 * room, upper - 2 * room)
+            result = least_squares(residuals, vector, args=(base, steps, weight), bounds=(lower, upper),
                                    x_scale="jac", max_nfev=4000)
             if not result.success:
                 continue
-            candidate = Parameters.from_vector(result.x)
+            candidate = with_fitted(base, result.x)
+            ended = on_bounds(candidate, lower, upper)
+            if ended:
+                bounded.update(ended)
+                continue
             worst = worst_instant(candidate, steps)
             if worst < best_worst:
                 best, best_worst = candidate, worst
-    if best is None:
-        raise FitError("the fit did not converge from any start")
+    return best, bounded
+
+
+def fit(steps, doublet_starts=(3.0, 10.0, 30.0), instant_weights=(10.0, 30.0, 100.0), passes=3):
+    """The measured parameters, then a least-squares fit of the others to the amplify-phase waveforms.
+
+    Each sample is weighted by the agreement asked at its instant, and the instants that the rows read
+    are added with INSTANT_WEIGHTS times their weight. The fit starts from each of DOUBLET_STARTS (ns,
+    at least twice TAU) and keeps, of the fits that end inside every range, the one whose worst error
+    at the instants is least. The slow doublet biases the tail that TAU is read from, so TAU is read
+    again with the fitted doublet taken off, and the fit repeated, PASSES times in all.
+    """
+    check_steps(steps)
+    base = measured_parameters(steps)
+    best = None
+    for _ in range(passes):
+        if best is not None:
+            base = replace(base, TAU=tail_time_constant(steps, slow=best))
+        best, bounded = fit_once(steps, base, doublet_starts, instant_weights)
+        if best is None:
+            if bounded:
+                raise FitError(f"every fit ended with {', '.join(sorted(bounded))} on its bound")
+            raise FitError("the fit did not converge from any start")
     return best

@@ -6,12 +6,16 @@ module arnstage_model #(
     parameter real GAIN_ERROR    = 0.0,    // static gain error, gain = 4 (1 - GAIN_ERROR)
     parameter real DAC_ERROR     = 0.0,    // DAC step error, step = VREF (1 - DAC_ERROR)
     parameter real OFFSET        = 0.0,    // residue offset (V)
-    parameter real TAU           = 1.7,    // linear settling time constant (ns)
-    parameter real SLEW          = 1.0,    // slew rate at a large error (V/ns)
-    parameter real DELAY         = 0.0,    // start of the response after ph2 rises (ns)
-    parameter real DOUBLET       = 0.0,    // doublet amplitude, a fraction of the step
-    parameter real DOUBLET_TAU   = 5.0,    // doublet time constant (ns)
-    parameter real DOUBLET_INPUT = 0.0,    // doublet amplitude excited by the input part, 4 vin (V/V)
+    parameter real CUBIC         = 0.0,    // third-order input term, residue at vin = VREF (V)
+    parameter real FEEDBACK      = 0.17,   // feedback factor seen at the summing node
+    parameter real KICK          = 0.0,    // summing node before the plates land, per volt of vin
+    parameter real LANDING       = 0.4,    // plates land after ph2 rises (ns)
+    parameter real DEAD_TIME     = 0.3,    // output short opens after ph2 rises (ns)
+    parameter real SLEW          = 0.5,    // slew rate at a large error (V/ns)
+    parameter real TAU           = 1.5,    // linear settling time constant (ns)
+    parameter real DOUBLET       = 0.0,    // slow doublet amplitude, a fraction of the step
+    parameter real DOUBLET_TAU   = 10.0,   // slow doublet time constant (ns)
+    parameter real DOUBLET_INPUT = 0.0,    // slow doublet amplitude excited by the input part, 4 vin (V/V)
     parameter real OFFSET1       = 0.0,    // comparator offsets (V), t1 .. t6
     parameter real OFFSET2       = 0.0,
     parameter real OFFSET3       = 0.0,
@@ -36,7 +40,9 @@ module arnstage_model #(
   real target;
   real origin;      // output at which the present response started (V)
   real input_part;  // bottom-plate swing that excites the doublet (V)
-  real start;
+  real rise;        // ph2 rising (ns)
+  real start;       // start of the present response (ns)
+  bit restarted;    // select changed inside ph2
   int level;
 
   initial begin
@@ -45,6 +51,7 @@ module arnstage_model #(
     therm = 6'b000111;
     vres = 0.0;
     sampled = 0.0;
+    restarted = 1'b0;
   end
 
   // SAMPLE AND DECIDE
@@ -59,45 +66,63 @@ module arnstage_model #(
     return int'(u[0]) + int'(u[1]) + int'(u[2]) - int'(d[0]) - int'(d[1]) - int'(d[2]);
   endfunction
 
-  // STEP RESPONSE
-  // The input pair steers its tail as tanh of its input, so de/dt = -SLEW tanh(e / (SLEW TAU)) for
-  // the remaining error e. It slews at SLEW for a large e, settles with TAU for a small one, and
-  // sinh(e / (SLEW TAU)) decays as exp(-t / TAU). The branches keep sinh within range.
+  // STATIC TRANSFER
+  // Vres = 4 (1 - GAIN_ERROR) (vin - d VREF (1 - DAC_ERROR) / 4) + OFFSET + CUBIC (vin / VREF)^3. The
+  // cubic term holds the capacitors' voltage coefficient and the OTA's compression at full swing.
+  function automatic real settled(input int d);
+    return 4.0 * (1.0 - GAIN_ERROR) * (sampled - d * VREF * (1.0 - DAC_ERROR) / 4.0) + OFFSET
+        + CUBIC * (sampled / VREF) ** 3;
+  endfunction
+
+  // SLEWING AND LINEAR SETTLING
+  // The input pair steers its tail as tanh of the summing-node error FEEDBACK e, with its knee at
+  // FEEDBACK SLEW TAU, so de/dt = -SLEW tanh(e / (SLEW TAU)) for the remaining output error e. It
+  // slews at SLEW for a large e, settles with TAU for a small one, and sinh(e / (SLEW TAU)) decays
+  // as exp(-t / TAU). The branches keep sinh within range.
   function automatic real slewed(input real step, input real t);
-    real knee, x0, x;
-    knee = SLEW * TAU;
-    x0 = (step < 0.0 ? -step : step) / knee;
+    real scale, x0, x;
+    scale = SLEW * TAU;
+    x0 = (step < 0.0 ? -step : step) / scale;
     if (x0 - t / TAU > 30.0) x = x0 - t / TAU;
     else if (x0 > 30.0) x = $asinh(0.5 * $exp(x0 - t / TAU));
     else x = $asinh($sinh(x0) * $exp(-t / TAU));
-    return step - (step < 0.0 ? -knee : knee) * x;
+    return step - (step < 0.0 ? -scale : scale) * x;
   endfunction
 
-  // The doublet takes (DOUBLET * step + DOUBLET_INPUT * 4 vin) * (exp(-t / DOUBLET_TAU) - exp(-t / TAU))
-  // off the step. Its second part follows the bottom plates' whole swing, which at codes away from
-  // mid is much larger than the residue.
+  // SLOW DOUBLET
+  // (DOUBLET step + DOUBLET_INPUT 4 vin) (exp(-t / DOUBLET_TAU) - exp(-t / TAU)) comes off the step.
+  // Its second part follows the bottom plates' whole swing, which away from mid code is much larger
+  // than the residue.
   function automatic real response(input real step, input real input_part, input real t);
     if (t <= 0.0) return 0.0;
     return slewed(step, t) - (DOUBLET * step + DOUBLET_INPUT * input_part)
         * ($exp(-t / DOUBLET_TAU) - $exp(-t / TAU));
   endfunction
 
-  // AMPLIFY
-  // Vres = 4 (1 - GAIN_ERROR) (vin - d VREF (1 - DAC_ERROR) / 4) + OFFSET, from zero after the ph1 short.
-  function automatic real settled(input int d);
-    return 4.0 * (1.0 - GAIN_ERROR) * (sampled - d * VREF * (1.0 - DAC_ERROR) / 4.0) + OFFSET;
+  // DEAD TIME AND THE SUMMING NODE'S KICK
+  // The short holds the output at zero until DEAD_TIME. If it opens before the plates land, the
+  // summing node still sits at KICK vin, so the output first heads for -KICK vin / FEEDBACK.
+  function automatic real early_target();
+    return -KICK * sampled / FEEDBACK;
   endfunction
 
   function automatic real output_now();
-    return origin + response(target - origin, input_part, $realtime - start - DELAY);
+    real since, landed;
+    if (restarted) return origin + response(target - origin, input_part, $realtime - start);
+    since = $realtime - rise;
+    if (since <= DEAD_TIME) return 0.0;
+    if (since <= LANDING) return slewed(early_target(), since - DEAD_TIME);
+    landed = DEAD_TIME < LANDING ? slewed(early_target(), LANDING - DEAD_TIME) : 0.0;
+    return landed + response(target - landed, input_part, since - (DEAD_TIME > LANDING ? DEAD_TIME : LANDING));
   endfunction
 
+  // AMPLIFY
   always @(posedge ph2) begin
     level = dac_level(up, dn);
     target = settled(level);
-    origin = 0.0;
     input_part = 4.0 * sampled;
-    start = $realtime;
+    rise = $realtime;
+    restarted = 1'b0;
     while (ph2) begin
       vres = output_now();
       #(STEP);
@@ -106,7 +131,8 @@ module arnstage_model #(
 
   // SELECT CHANGED INSIDE PH2
   // A reset asserted inside ph2 sets mid code while the DAC switches are closed. The response then
-  // restarts from the present output towards the new level, excited by the swing of the DAC units.
+  // restarts at once from the present output towards the new level, excited by the swing of the DAC
+  // units.
   always @(up, dn)
     if (ph2 && dac_level(up, dn) != level) begin
       origin = output_now();
@@ -114,6 +140,7 @@ module arnstage_model #(
       level = dac_level(up, dn);
       target = settled(level);
       start = $realtime;
+      restarted = 1'b1;
       vres = origin;
     end
 

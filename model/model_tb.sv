@@ -6,11 +6,15 @@ module model_tb #(
     parameter real GAIN_ERROR    = 0.0,
     parameter real DAC_ERROR     = 0.0,
     parameter real OFFSET        = 0.0,
-    parameter real TAU           = 1.7,
-    parameter real SLEW          = 1.0,
-    parameter real DELAY         = 0.0,
+    parameter real CUBIC         = 0.0,
+    parameter real FEEDBACK      = 0.17,
+    parameter real KICK          = 0.0,
+    parameter real LANDING       = 0.4,
+    parameter real DEAD_TIME     = 0.3,
+    parameter real SLEW          = 0.5,
+    parameter real TAU           = 1.5,
     parameter real DOUBLET       = 0.0,
-    parameter real DOUBLET_TAU   = 5.0,
+    parameter real DOUBLET_TAU   = 10.0,
     parameter real DOUBLET_INPUT = 0.0,
     parameter real OFFSET1       = 0.0,
     parameter real OFFSET2       = 0.0,
@@ -34,9 +38,9 @@ module model_tb #(
   real vres;
 
   arnstage_model #(
-      .VREF(VREF), .GAIN_ERROR(GAIN_ERROR), .DAC_ERROR(DAC_ERROR), .OFFSET(OFFSET), .TAU(TAU),
-      .SLEW(SLEW), .DELAY(DELAY), .DOUBLET(DOUBLET), .DOUBLET_TAU(DOUBLET_TAU),
-      .DOUBLET_INPUT(DOUBLET_INPUT), .OFFSET1(OFFSET1), .OFFSET2(OFFSET2), .OFFSET3(OFFSET3),
+      .VREF(VREF), .GAIN_ERROR(GAIN_ERROR), .DAC_ERROR(DAC_ERROR), .OFFSET(OFFSET), .CUBIC(CUBIC),
+      .FEEDBACK(FEEDBACK), .KICK(KICK), .LANDING(LANDING), .DEAD_TIME(DEAD_TIME), .SLEW(SLEW),
+      .TAU(TAU), .DOUBLET(DOUBLET), .DOUBLET_TAU(DOUBLET_TAU), .DOUBLET_INPUT(DOUBLET_INPUT), .OFFSET1(OFFSET1), .OFFSET2(OFFSET2), .OFFSET3(OFFSET3),
       .OFFSET4(OFFSET4), .OFFSET5(OFFSET5), .OFFSET6(OFFSET6), .STEP(STEP)
   ) dut (
       .ph1(ph1), .ph1e(ph1e), .ph2(ph2), .vin(vin), .up(up), .dn(dn), .therm(therm), .vres(vres)

@@ -19,30 +19,50 @@ CYCLES = [(-0.1, 0), (0.2, 0), (0.65, 3), (-0.55, -3), (0.45, 2), (-0.35, -2), (
           (0.78, 3), (-0.78, -3), (0.22, 2), (-0.38, -1), (0.02, 1), (-0.18, 0), (0.52, 3)]
 FITTED = CYCLES[:model.FITTED]
 
-KNOWN = stagemodel.Parameters(GAIN_ERROR=0.0012, DAC_ERROR=0.0006, OFFSET=-0.4e-3, TAU=1.4, SLEW=0.55,
-                              DELAY=0.3, DOUBLET=0.004, DOUBLET_TAU=6.0, DOUBLET_INPUT=0.002)
+KNOWN = stagemodel.Parameters(GAIN_ERROR=0.0012, DAC_ERROR=0.0006, OFFSET=-0.4e-3, CUBIC=-0.6e-3, FEEDBACK=0.17,
+                              KICK=0.3, LANDING=0.4, DEAD_TIME=0.6, SLEW=0.55, TAU=1.4, DOUBLET=5e-4,
+                              DOUBLET_TAU=8.0, DOUBLET_INPUT=2e-4)
+SAMPLES = np.arange(0.0, 20.0 + 0.025, 0.05)
+
+
+def summing_of(vin, level, t, output, p, edge=0.02):
+    """The model's summing node with the plates landing over a short edge, as a transistor record has it."""
+    before = p.KICK * vin + p.FEEDBACK * output
+    after = -p.FEEDBACK * (stagemodel.target(vin, level, p) - output)
+    share = 0.5 * (1.0 + np.tanh((t - p.LANDING) / edge))
+    return before + share * (after - before)
 
 
 def steps_of(p, cycles=FITTED):
-    t = np.arange(0.0, 20.0 + 0.025, 0.05)
-    return [stagemodel.Step(vin, level, t, stagemodel.waveform(vin, level, t, p)) for vin, level in cycles]
+    steps = []
+    for vin, level in cycles:
+        v = stagemodel.waveform(vin, level, SAMPLES, p)
+        steps.append(stagemodel.Step(vin, level, SAMPLES, v, summing_of(vin, level, SAMPLES, v, p)))
+    return steps
+
+
+def without_doublet(p=KNOWN):
+    return replace(p, DOUBLET=0.0, DOUBLET_INPUT=0.0)
 
 
 # EQUATIONS
 def test_small_step_settles_exponentially():
-    p = replace(KNOWN, DOUBLET=0.0, DOUBLET_INPUT=0.0)
     t = np.array([1.4, 2.8, 7.0])
     step = 1e-4
-    assert stagemodel.response(step, 0.0, t, p) == pytest.approx(step * (1.0 - np.exp(-t / 1.4)), rel=1e-6)
+    assert stagemodel.response(step, 0.0, t, without_doublet()) == pytest.approx(
+        step * (1.0 - np.exp(-t / 1.4)), rel=1e-6)
 
 
 @pytest.mark.parametrize("step", [0.8, -0.8])
 def test_large_step_slews_at_slew_rate(step):
-    p = replace(KNOWN, DOUBLET=0.0, DOUBLET_INPUT=0.0)
-    early = stagemodel.response(step, 0.0, np.array([0.01, 0.02]), p)
+    early = stagemodel.response(step, 0.0, np.array([0.01, 0.02]), without_doublet())
     slope = (early[1] - early[0]) / 0.01
     assert slope == pytest.approx(np.sign(step) * 0.55 * np.tanh(0.8 / (0.55 * 1.4)), rel=2e-2)
-    assert stagemodel.response(step, 0.0, np.array([40.0]), p)[0] == pytest.approx(step, abs=1e-9)
+    assert stagemodel.response(step, 0.0, np.array([40.0]), without_doublet())[0] == pytest.approx(step, abs=1e-9)
+
+
+def test_knee_is_the_summing_node_error_of_the_slope_change():
+    assert stagemodel.knee(KNOWN) == pytest.approx(0.17 * 0.55 * 1.4)
 
 
 def test_target_signs():
@@ -51,39 +71,107 @@ def test_target_signs():
     assert stagemodel.target(-0.65, -3, p) == pytest.approx(-4 * 0.999 * (0.65 - 3 * 0.8 * 0.998 / 4) + 1e-3)
 
 
-def test_nothing_before_the_delay():
-    assert stagemodel.waveform(0.2, 0, np.array([0.0, 0.29]), KNOWN) == pytest.approx([0.0, 0.0])
+@pytest.mark.parametrize("vin", [0.8, -0.4])
+def test_cubic_term_is_odd_and_full_at_vref(vin):
+    p = stagemodel.Parameters(CUBIC=-0.6e-3)
+    assert stagemodel.target(vin, 0, p) - 4 * vin == pytest.approx(-0.6e-3 * (vin / 0.8) ** 3, abs=1e-12)
+
+
+def test_short_holds_the_output_until_the_dead_time():
+    assert stagemodel.waveform(0.2, 0, np.array([0.0, 0.59]), KNOWN) == pytest.approx([0.0, 0.0])
+    assert stagemodel.waveform(0.2, 0, np.array([0.7]), KNOWN)[0] > 0.0
+
+
+def test_short_opened_before_the_landing_moves_the_wrong_way():
+    p = replace(without_doublet(), DEAD_TIME=0.2, LANDING=0.5)
+    early = stagemodel.waveform(0.5, 0, np.array([0.5]), p)[0]
+    assert early == pytest.approx(float(stagemodel.slewed(-0.3 * 0.5 / 0.17, 0.3, p)), rel=1e-9)
+    assert early < 0.0
+    assert stagemodel.waveform(0.5, 0, np.array([40.0]), p)[0] == pytest.approx(stagemodel.target(0.5, 0, p),
+                                                                                abs=1e-6)
+
+
+# SUMMING NODE AND LATE TAIL
+@pytest.mark.parametrize("tau", [1.4, 2.8])
+def test_tail_returns_the_time_constant(tau):
+    steps = steps_of(without_doublet(replace(KNOWN, TAU=tau)))
+    assert stagemodel.tail_time_constant(steps) == pytest.approx(tau, rel=1e-3)
+
+
+def test_tail_of_small_steps_fails():
+    p = without_doublet()
+    steps = [stagemodel.Step(vin, 0, SAMPLES, stagemodel.waveform(vin, 0, SAMPLES, p), SAMPLES * 0.0)
+             for vin in (0.001, -0.002, 0.003)]
+    with pytest.raises(stagemodel.FitError):
+        stagemodel.tail_time_constant(steps)
+
+
+@pytest.mark.parametrize("landing", [0.4, 0.8])
+def test_summing_node_gives_landing_feedback_and_kick(landing):
+    p = replace(KNOWN, LANDING=landing, DEAD_TIME=landing + 0.2)
+    steps = steps_of(p)
+    found = stagemodel.landing_instant(steps)
+    assert found == pytest.approx(landing, abs=0.01)
+    feedback, kick = stagemodel.summing_node(steps, found)
+    assert feedback == pytest.approx(0.17, rel=1e-2)
+    assert kick == pytest.approx(0.3, rel=1e-2)
+
+
+def test_summing_node_of_the_wrong_sign_fails():
+    steps = steps_of(KNOWN)
+    for s in steps:
+        s.summing[:] = -s.summing
+    with pytest.raises(stagemodel.FitError):
+        stagemodel.summing_node(steps, stagemodel.landing_instant(steps))
 
 
 # FIT
 def test_fit_returns_known_parameters():
     fitted = stagemodel.fit(steps_of(KNOWN))
-    assert fitted.TAU == pytest.approx(1.4, rel=1e-3)
-    assert fitted.SLEW == pytest.approx(0.55, rel=1e-3)
-    assert fitted.DELAY == pytest.approx(0.3, abs=1e-3)
-    assert fitted.GAIN_ERROR == pytest.approx(0.0012, abs=2e-6)
-    assert fitted.DAC_ERROR == pytest.approx(0.0006, abs=2e-6)
-    assert fitted.OFFSET == pytest.approx(-0.4e-3, abs=1e-6)
-    t = np.array([5.0, 10.0, 20.0])
+    assert fitted.TAU == pytest.approx(1.4, rel=2e-3)
+    assert fitted.SLEW == pytest.approx(0.55, rel=1e-2)
+    assert fitted.DEAD_TIME == pytest.approx(0.6, abs=0.01)
+    assert fitted.DOUBLET_TAU == pytest.approx(8.0, rel=0.05)
+    assert fitted.GAIN_ERROR == pytest.approx(0.0012, abs=5e-6)
+    assert fitted.DAC_ERROR == pytest.approx(0.0006, abs=5e-6)
+    assert fitted.OFFSET == pytest.approx(-0.4e-3, abs=5e-6)
+    assert fitted.CUBIC == pytest.approx(-0.6e-3, abs=2e-5)
     for vin, level in FITTED:
-        assert stagemodel.waveform(vin, level, t, fitted) == pytest.approx(
-            stagemodel.waveform(vin, level, t, KNOWN), abs=2e-6)
+        assert stagemodel.waveform(vin, level, stagemodel.INSTANTS, fitted) == pytest.approx(
+            stagemodel.waveform(vin, level, stagemodel.INSTANTS, KNOWN), abs=1e-5)
 
 
-@pytest.mark.parametrize("tau, slew", [(1.4, 0.55), (2.8, 0.55), (1.4, 1.1)])
-def test_fit_tells_factors_of_two(tau, slew):
-    fitted = stagemodel.fit(steps_of(replace(KNOWN, TAU=tau, SLEW=slew)))
-    assert fitted.TAU == pytest.approx(tau, rel=1e-2)
-    assert fitted.SLEW == pytest.approx(slew, rel=1e-2)
+@pytest.mark.parametrize("tau", [0.7, 1.4])
+def test_fit_tells_time_constants_a_factor_of_two_apart(tau):
+    assert stagemodel.fit(steps_of(replace(KNOWN, TAU=tau))).TAU == pytest.approx(tau, rel=1e-2)
+
+
+@pytest.mark.parametrize("slew", [0.55, 1.1])
+def test_fit_tells_slew_rates_a_factor_of_two_apart(slew):
+    assert stagemodel.fit(steps_of(replace(KNOWN, SLEW=slew))).SLEW == pytest.approx(slew, rel=2e-2)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_fit_keeps_signs(sign):
-    p = replace(KNOWN, GAIN_ERROR=sign * 0.001, DAC_ERROR=-sign * 0.0006, OFFSET=sign * 0.5e-3)
+    p = replace(KNOWN, GAIN_ERROR=sign * 0.001, DAC_ERROR=-sign * 0.0006, OFFSET=sign * 0.5e-3, CUBIC=sign * 0.8e-3)
     fitted = stagemodel.fit(steps_of(p))
-    assert fitted.GAIN_ERROR == pytest.approx(sign * 0.001, abs=2e-6)
-    assert fitted.DAC_ERROR == pytest.approx(-sign * 0.0006, abs=2e-6)
-    assert fitted.OFFSET == pytest.approx(sign * 0.5e-3, abs=1e-6)
+    assert fitted.GAIN_ERROR == pytest.approx(sign * 0.001, abs=5e-6)
+    assert fitted.DAC_ERROR == pytest.approx(-sign * 0.0006, abs=5e-6)
+    assert fitted.OFFSET == pytest.approx(sign * 0.5e-3, abs=5e-6)
+    assert fitted.CUBIC == pytest.approx(sign * 0.8e-3, abs=2e-5)
+
+
+def test_fit_that_ends_on_a_bound_fails():
+    # An offset of 30 mV lies outside its range, so every start must end on the bound.
+    with pytest.raises(stagemodel.FitError, match="OFFSET"):
+        stagemodel.fit(steps_of(replace(KNOWN, OFFSET=0.03)))
+
+
+@pytest.mark.parametrize("value, ended", [(0.05, ["DOUBLET"]), (-0.04999999, ["DOUBLET"]), (0.049, []),
+                                          (-0.049, [])])
+def test_parameter_on_either_bound_is_found(value, ended):
+    lower, upper = stagemodel.bounds_of(KNOWN)
+    assert stagemodel.on_bounds(replace(KNOWN, DOUBLET=value), lower, upper) == ended
 
 
 def test_fit_needs_several_dac_levels():
@@ -91,9 +179,10 @@ def test_fit_needs_several_dac_levels():
         stagemodel.fit(steps_of(KNOWN, [(-0.1, 0), (0.2, 0), (0.025, 0), (-0.2, 0)]))
 
 
-def test_fit_refuses_non_finite_samples():
+@pytest.mark.parametrize("vector", ["v", "summing"])
+def test_fit_refuses_non_finite_samples(vector):
     steps = steps_of(KNOWN)
-    steps[3].v[40] = np.nan
+    getattr(steps[3], vector)[40] = np.nan
     with pytest.raises(stagemodel.FitError):
         stagemodel.fit(steps)
 
@@ -127,7 +216,7 @@ def test_agreement_of_a_short_table_fails():
 
 # SV MODEL
 def test_sv_model_computes_the_python_equations(tmp_path):
-    phases = [(stagemodel.Step(vin, level, np.zeros(1), np.zeros(1)),
+    phases = [(stagemodel.Step(vin, level, np.zeros(1), np.zeros(1), np.zeros(1)),
                [level >= k for k in (1, 2, 3)], [level <= -k for k in (1, 2, 3)]) for vin, level in CYCLES]
     modelled = model.model_steps(tmp_path, KNOWN.as_dict(), phases)
     expected = np.array([stagemodel.waveform(vin, level, np.array(model.INSTANTS_NS), KNOWN)
@@ -153,8 +242,12 @@ def stage_record(path, p=KNOWN):
         here = cycle == k
         vout[here] = stagemodel.waveform(value, level, since[here], p)
     vout[since > 22.0] = 0.0
+    summing = np.zeros_like(time)
+    for k, (value, level) in enumerate(CYCLES, start=1):
+        here = cycle == k
+        summing[here] = summing_of(value, level, since[here], vout[here], p)
     columns = {"time": time, "v(ph1e)": pulse(time, 0.0, 22e-9, 50e-9), "v(ph2)": pulse(time, 25.5e-9, 45.5e-9, 50e-9),
-               "v(vinp,vinn)": vin, "v(voutp,voutn)": vout}
+               "v(vinp,vinn)": vin, "v(voutp,voutn)": vout, "v(xstage.sump,xstage.sumn)": summing}
     for k in (1, 2, 3):
         columns[f"v(up{k})"] = np.where(levels >= k, 1.8, 0.0)
     for k in (1, 2, 3):
@@ -211,8 +304,9 @@ def test_bench_outside_signoff_fails():
 # LINEARITY INPUTS
 PRINTED = ("model tt: agreement_mv=0.1068, agreement5_mv=3.729, agreement10_mv=0.4789, fit_agreement_mv=0.1, "
            "fit_agreement5_mv=4.2, fit_agreement10_mv=0.98, sndr_db=61.56, "
-           "gain_error_pct=0.12, dac_error_pct=0.06, offset_mv=-0.4, tau_ns=1.4, slew_v_per_ns=0.55, "
-           "delay_ns=0.3, doublet_pct=0.4, doublet_tau_ns=6, doublet_input_pct=0.2, comp_offset_mv=-2.749")
+           "gain_error_pct=0.12, dac_error_pct=0.06, offset_mv=-0.4, cubic_mv=-0.6, feedback_factor=0.17, "
+           "kick_v_per_v=0.3, landing_ns=0.4, dead_time_ns=0.6, slew_v_per_ns=0.55, tau_ns=1.4, knee_mv=130.9, "
+           "doublet_pct=0.05, doublet_tau_ns=8, doublet_input_pct=0.02, comp_offset_mv=-2.749")
 
 
 def test_parameters_from_printed_figures():
@@ -296,9 +390,9 @@ def test_select_change_inside_ph2_restarts_from_the_present_output(tmp_path):
     output = icarus("model_restart_tb", [model.MODEL / "arnstage_model.sv", CASES / "model_restart_tb.sv"],
                     tmp_path, {"CHANGE": change})
     values = dict(line.split() for line in output.splitlines() if line.split()[0] in ("restart", "held"))
-    p = replace(KNOWN, GAIN_ERROR=0.0, DAC_ERROR=0.0, OFFSET=0.0)
+    p = replace(KNOWN, GAIN_ERROR=0.0, DAC_ERROR=0.0, OFFSET=0.0, CUBIC=0.0)
     origin = stagemodel.waveform(0.1, 1, np.array([change]), p)[0]
-    expected = origin + stagemodel.response(0.4 - origin, 0.8, np.array([20.0 - change - 0.3]), p)[0]
+    expected = origin + stagemodel.response(0.4 - origin, 0.8, np.array([20.0 - change]), p)[0]
     assert float(values["restart"]) == pytest.approx(origin, abs=1e-7)
     assert float(values["held"]) == pytest.approx(expected, abs=1e-7)
     assert abs(expected - stagemodel.waveform(0.1, 1, np.array([20.0]), p)[0]) > 0.5

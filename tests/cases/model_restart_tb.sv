@@ -13,7 +13,8 @@ module model_restart_tb #(
 
   // Same as KNOWN in tests/test_model.py, without static errors
   arnstage_model #(
-      .TAU(1.4), .SLEW(0.55), .DELAY(0.3), .DOUBLET(0.004), .DOUBLET_TAU(6.0), .DOUBLET_INPUT(0.002)
+      .FEEDBACK(0.17), .KICK(0.3), .LANDING(0.4), .DEAD_TIME(0.6), .SLEW(0.55), .TAU(1.4), .DOUBLET(5e-4),
+      .DOUBLET_TAU(8.0), .DOUBLET_INPUT(2e-4)
   ) dut (
       .ph1(ph1), .ph1e(ph1e), .ph2(ph2), .vin(vin), .up(up), .dn(dn), .therm(therm), .vres(vres)
   );
