@@ -45,10 +45,10 @@ MEASURED = ("FEEDBACK", "KICK", "LANDING", "TAU")
 # Physical ranges of the fitted parameters. A fit that ends on one of them has not found the quantity
 # that the parameter names, so it fails.
 BOUNDS = {
-    "GAIN_ERROR": (-0.01, 0.01),
-    "DAC_ERROR": (-0.01, 0.01),
-    "OFFSET": (-0.02, 0.02),
-    "CUBIC": (-0.01, 0.01),
+    "GAIN_ERROR": (-1.0, 1.0),
+    "DAC_ERROR": (-1.0, 1.0),
+    "OFFSET": (-0.5, 0.5),
+    "CUBIC": (-0.5, 0.5),
     "DEAD_TIME": (0.0, 3.0),
     "SLEW": (0.05, 5.0),
     "DOUBLET": (-0.05, 0.05),

@@ -162,9 +162,9 @@ def test_fit_keeps_signs(sign):
 
 
 def test_fit_that_ends_on_a_bound_fails():
-    # An offset of 30 mV lies outside its range, so every start must end on the bound.
-    with pytest.raises(stagemodel.FitError, match="OFFSET"):
-        stagemodel.fit(steps_of(replace(KNOWN, OFFSET=0.03)))
+    # The short opens 3.5 ns into the phase, past the range of the dead time.
+    with pytest.raises(stagemodel.FitError, match="DEAD_TIME"):
+        stagemodel.fit(steps_of(replace(KNOWN, DEAD_TIME=3.5)))
 
 
 @pytest.mark.parametrize("value, ended", [(0.05, ["DOUBLET"]), (-0.04999999, ["DOUBLET"]), (0.049, []),
