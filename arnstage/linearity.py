@@ -41,6 +41,8 @@ PARAMETERS = [
     ("kick_v_per_v", "KICK", 1.0),
     ("landing_ns", "LANDING", 1.0),
     ("dead_time_ns", "DEAD_TIME", 1.0),
+    ("dwell_ns_per_v", "DWELL", 1.0),
+    ("short_gain", "SHORT_GAIN", 1.0),
     ("slew_v_per_ns", "SLEW", 1.0),
     ("tau_ns", "TAU", 1.0),
     ("doublet_pct", "DOUBLET", 1e-2),

@@ -145,6 +145,8 @@ def figures(fitted, comparator_offset, held_out, own, sndr):
         "kick_v_per_v": fitted.KICK,
         "landing_ns": fitted.LANDING,
         "dead_time_ns": fitted.DEAD_TIME,
+        "dwell_ns_per_v": fitted.DWELL,
+        "short_gain": fitted.SHORT_GAIN,
         "slew_v_per_ns": fitted.SLEW,
         "tau_ns": fitted.TAU,
         "knee_mv": 1e3 * stagemodel.knee(fitted),

@@ -22,6 +22,8 @@ class Parameters:
     KICK: float = 0.0
     LANDING: float = 0.4
     DEAD_TIME: float = 0.3
+    SHORT_GAIN: float = 0.0
+    DWELL: float = 0.0
     SLEW: float = 0.5
     TAU: float = 1.5
     DOUBLET: float = 0.0
@@ -40,25 +42,20 @@ class Parameters:
 
 
 # Read from the record before the fit, and held fixed in it
-MEASURED = ("FEEDBACK", "KICK", "LANDING", "TAU")
+MEASURED = ("GAIN_ERROR", "DAC_ERROR", "OFFSET", "CUBIC", "FEEDBACK", "KICK", "LANDING", "TAU")
 
 # Physical ranges of the fitted parameters. A fit that ends on one of them has not found the quantity
 # that the parameter names, so it fails.
 BOUNDS = {
-    "GAIN_ERROR": (-1.0, 1.0),
-    "DAC_ERROR": (-1.0, 1.0),
-    "OFFSET": (-0.5, 0.5),
-    "CUBIC": (-0.5, 0.5),
     "DEAD_TIME": (0.0, 3.0),
+    "SHORT_GAIN": (-1.0, 1.0),
+    "DWELL": (-2.0, 5.0),
     "SLEW": (0.05, 5.0),
-    "DOUBLET": (-0.05, 0.05),
-    "DOUBLET_TAU": (None, 100.0),
-    "DOUBLET_INPUT": (-0.05, 0.05),
+    "DOUBLET": (-1.0, 1.0),
+    "DOUBLET_TAU": (0.1, 100.0),
+    "DOUBLET_INPUT": (-1.0, 1.0),
 }
 FITTED = tuple(BOUNDS)
-
-# A slow doublet decays at least this many times more slowly than the main pole
-SLOW_DOUBLET = 1.5
 
 # Fraction of a parameter's range within which it counts as ended on its bound
 ON_BOUND = 1e-3
@@ -110,30 +107,45 @@ def early_target(vin, p):
     return -p.KICK * vin / p.FEEDBACK
 
 
-def settling_start(p):
-    return max(p.DEAD_TIME, p.LANDING)
+def release(vin, p):
+    """Instant (ns) at which the OTA starts to move: the short's dead time plus its own dwell, which
+    grows with the overdrive it was held at."""
+    return p.DEAD_TIME + p.DWELL * abs(vin)
 
 
-def landed_output(vin, p):
-    """Output when the plates land, if the short released it before then."""
-    if p.DEAD_TIME >= p.LANDING:
-        return 0.0
-    return float(slewed(early_target(vin, p), p.LANDING - p.DEAD_TIME, p))
+def settling_start(vin, p):
+    return max(release(vin, p), p.LANDING)
+
+
+def held_output(vin, level, t, p):
+    """Output across the closed short: -SHORT_GAIN times the summing node, KICK vin before the plates
+    land and -FEEDBACK target after."""
+    kicked = np.where(np.asarray(t) < p.LANDING, p.KICK * vin, -p.FEEDBACK * target(vin, level, p))
+    return -p.SHORT_GAIN * kicked
+
+
+def landed_output(vin, level, p):
+    """Output when the response towards target starts, at the later of the release and the landing."""
+    released = float(held_output(vin, level, release(vin, p), p))
+    if release(vin, p) >= p.LANDING:
+        return released
+    return released + float(slewed(early_target(vin, p) - released, p.LANDING - release(vin, p), p))
 
 
 def waveform(vin, level, t, p):
     """Residue at T (ns) after ph2 rises.
 
-    The output short holds the output at zero for DEAD_TIME. If it opens before the plates land at
-    LANDING, the output first heads for early_target. From the later of the two, it settles towards
+    The output short holds the output near zero until DEAD_TIME. If it opens before the plates land
+    at LANDING, the output first heads for early_target. From the later of the two, it settles towards
     target from where it is.
     """
     t = np.asarray(t, dtype=float)
-    start = settling_start(p)
-    landed = landed_output(vin, p)
-    output = np.zeros_like(t)
-    early = (t > p.DEAD_TIME) & (t <= start)
-    output[early] = slewed(early_target(vin, p), t[early] - p.DEAD_TIME, p)
+    start = settling_start(vin, p)
+    released = float(held_output(vin, level, release(vin, p), p))
+    landed = landed_output(vin, level, p)
+    output = held_output(vin, level, t, p).astype(float)
+    early = (t > release(vin, p)) & (t <= start)
+    output[early] = released + slewed(early_target(vin, p) - released, t[early] - release(vin, p), p)
     late = t > start
     output[late] = landed + response(target(vin, level, p) - landed, 4.0 * vin, t[late] - start, p)
     return output
@@ -219,59 +231,49 @@ def summing_node(steps, landing, settled=0.5, until=4.0):
 
 
 # LATE TAIL
-def tail_time_constant(steps, slow=None, upper=20e-3, lower=1e-3, span=1.5):
-    """Main settling time constant (ns) from the late tail of every step.
+def late_tail(steps, upper=20e-3, lower=1e-3, span=1.5):
+    """Main settling time constant (ns) and the settled value (V) of every step, from their late tails.
 
-    SLOW, when given, holds parameters whose slow doublet is taken off each step first. Each step's
-    window runs from where its error to the 20 ns value last exceeds UPPER (V) to where it first falls
-    below LOWER, and must last SPAN ns. One time constant is shared, with a final value and an
-    amplitude for each window.
+    Each step's tail starts where its error to the 20 ns value last exceeds UPPER (V). The time
+    constant is shared, read on the tails down to where the error first falls below LOWER, over the
+    steps whose tail lasts SPAN ns there. The settled value of each step is then the constant of an
+    exponential with that time constant through its whole tail.
     """
-    windows = []
+    tails, windows = [], []
     for s in steps:
-        v = s.v if slow is None else s.v + slow_part(s, slow)
-        error = np.abs(v - v[-1])
+        error = np.abs(s.v - s.v[-1])
         above = np.nonzero(error > upper)[0]
-        if above.size == 0:
-            continue
-        first = above[-1] + 1
+        first = above[-1] + 1 if above.size else 0
+        tails.append((s.t[first:], s.v[first:]))
         below = np.nonzero(error[first:] < lower)[0]
         last = first + below[0] if below.size else s.t.size
-        if s.t[last - 1] - s.t[first] >= span:
-            windows.append((s.t[first:last], v[first:last]))
+        if above.size and s.t[last - 1] - s.t[first] >= span:
+            windows.append((s.t[first:last], s.v[first:last]))
     if len(windows) < 3:
         raise FitError("fewer than three steps have a late tail to read the time constant from")
 
-    def misfit(tau):
-        total = 0.0
-        for t, v in windows:
-            rows = np.column_stack([np.ones_like(t), np.exp(-(t - t[0]) / tau)])
-            total += np.sum((rows @ np.linalg.lstsq(rows, v, rcond=None)[0] - v) ** 2)
-        return total
+    def solve(t, v, tau):
+        rows = np.column_stack([np.ones_like(t), np.exp(-(t - t[0]) / tau)])
+        coefficients = np.linalg.lstsq(rows, v, rcond=None)[0]
+        return np.sum((rows @ coefficients - v) ** 2), coefficients[0]
 
-    result = minimize_scalar(misfit, bounds=(0.1, 20.0), method="bounded", options={"xatol": 1e-5})
+    result = minimize_scalar(lambda tau: sum(solve(t, v, tau)[0] for t, v in windows), bounds=(0.1, 20.0),
+                             method="bounded", options={"xatol": 1e-5})
     if not result.success or not 0.11 < result.x < 19.9:
         raise FitError("the late tail gives no time constant between 0.1 and 20 ns")
-    return float(result.x)
-
-
-def slow_part(step, p):
-    """The slow doublet that P puts on STEP's waveform, so that the main pole's tail can be read alone."""
-    start = settling_start(p)
-    landed = landed_output(step.vin, p)
-    since = np.maximum(step.t - start, 0.0)
-    return np.where(step.t > start, doublet(target(step.vin, step.level, p) - landed, 4.0 * step.vin, since, p), 0.0)
+    tau = float(result.x)
+    return tau, np.array([solve(t, v, tau)[1] if t.size >= 3 else np.nan for t, v in tails])
 
 
 # STATIC TRANSFER
-def static_guess(steps, at=20.0):
-    """Gain error, DAC error, offset and cubic term from a fit of the residue at AT ns."""
-    rows = np.array([[s.vin, s.level, 1.0, (s.vin / VREF) ** 3] for s in steps])
-    final = np.array([np.interp(at, s.t, s.v) for s in steps])
-    if np.linalg.matrix_rank(rows) < 4:
-        raise FitError("the steps need several inputs and two DAC levels to tell gain, DAC step, offset "
-                       "and the cubic term apart")
-    slope, dac, offset, cubic = np.linalg.lstsq(rows, final, rcond=None)[0]
+def static_transfer(steps, settled):
+    """Gain error, DAC error, offset and cubic term fitted to the settled values of the steps."""
+    known = np.isfinite(settled)
+    rows = np.array([[s.vin, s.level, 1.0, (s.vin / VREF) ** 3] for s in steps])[known]
+    if rows.shape[0] < 5 or np.linalg.matrix_rank(rows) < 4:
+        raise FitError("the settled steps need several inputs and two DAC levels to tell gain, DAC step, "
+                       "offset and the cubic term apart")
+    slope, dac, offset, cubic = np.linalg.lstsq(rows, settled[known], rcond=None)[0]
     gain_error = 1.0 - slope / 4.0
     return gain_error, 1.0 + dac / ((1.0 - gain_error) * VREF), offset, cubic
 
@@ -287,10 +289,9 @@ INSTANTS = np.array([5.0, 10.0, 20.0])
 
 
 def bounds_of(measured):
-    lower = np.array([BOUNDS[name][0] for name in FITTED], dtype=object)
+    lower = np.array([BOUNDS[name][0] for name in FITTED], dtype=float)
     upper = np.array([BOUNDS[name][1] for name in FITTED], dtype=float)
-    lower[FITTED.index("DOUBLET_TAU")] = SLOW_DOUBLET * measured.TAU
-    return lower.astype(float), upper
+    return lower, upper
 
 
 def with_fitted(base, vector):
@@ -322,20 +323,21 @@ def on_bounds(p, lower, upper):
 def measured_parameters(steps):
     landing = landing_instant(steps)
     feedback, kick = summing_node(steps, landing)
-    return Parameters(FEEDBACK=feedback, KICK=kick, LANDING=landing, TAU=tail_time_constant(steps))
+    tau, settled = late_tail(steps)
+    gain_error, dac_error, offset, cubic = static_transfer(steps, settled)
+    return Parameters(GAIN_ERROR=gain_error, DAC_ERROR=dac_error, OFFSET=offset, CUBIC=cubic, FEEDBACK=feedback,
+                      KICK=kick, LANDING=landing, TAU=tau)
 
 
-def fit_once(steps, base, doublet_starts, instant_weights):
+def fit_once(steps, base, starts, instant_weights):
     """Best of the fits from every start that ends inside every range, and the parameters that ended on a bound."""
     lower, upper = bounds_of(base)
     room = ON_BOUND * (upper - lower)
-    gain_error, dac_error, offset, cubic = static_guess(steps)
     best, best_worst, bounded = None, np.inf, set()
-    for doublet_tau in doublet_starts:
+    for dead_time, doublet_tau in starts:
         for weight in instant_weights:
-            start = replace(base, GAIN_ERROR=gain_error, DAC_ERROR=dac_error, OFFSET=offset, CUBIC=cubic,
-                            DEAD_TIME=max(base.LANDING - 0.1, 0.05), SLEW=0.5, DOUBLET=0.0,
-                            DOUBLET_TAU=max(doublet_tau, 2.0 * base.TAU), DOUBLET_INPUT=0.0)
+            start = replace(base, DEAD_TIME=dead_time, SHORT_GAIN=0.0, SLEW=0.5, DOUBLET=0.0,
+                            DOUBLET_TAU=doublet_tau, DOUBLET_INPUT=0.0)
             vector = np.clip([getattr(start, name) for name in FITTED], lower + 2 * room, upper - 2 * room)
             result = least_squares(residuals, vector, args=(base, steps, weight), bounds=(lower, upper),
                                    x_scale="jac", max_nfev=4000)
@@ -352,24 +354,20 @@ def fit_once(steps, base, doublet_starts, instant_weights):
     return best, bounded
 
 
-def fit(steps, doublet_starts=(3.0, 10.0, 30.0), instant_weights=(10.0, 30.0, 100.0), passes=3):
+def fit(steps, dead_times=(0.2, 0.6), doublet_taus=(0.5, 3.0), instant_weights=(10.0, 30.0, 100.0)):
     """The measured parameters, then a least-squares fit of the others to the amplify-phase waveforms.
 
     Each sample is weighted by the agreement asked at its instant, and the instants that the rows read
-    are added with INSTANT_WEIGHTS times their weight. The fit starts from each of DOUBLET_STARTS (ns,
-    at least twice TAU) and keeps, of the fits that end inside every range, the one whose worst error
-    at the instants is least. The slow doublet biases the tail that TAU is read from, so TAU is read
-    again with the fitted doublet taken off, and the fit repeated, PASSES times in all.
+    are added with INSTANT_WEIGHTS times their weight. The fit starts with the release DEAD_TIMES (ns)
+    after the landing and the slow doublet DOUBLET_TAUS times TAU, and keeps, of the fits that end
+    inside every range, the one whose worst error at the instants is least.
     """
     check_steps(steps)
     base = measured_parameters(steps)
-    best = None
-    for _ in range(passes):
-        if best is not None:
-            base = replace(base, TAU=tail_time_constant(steps, slow=best))
-        best, bounded = fit_once(steps, base, doublet_starts, instant_weights)
-        if best is None:
-            if bounded:
-                raise FitError(f"every fit ended with {', '.join(sorted(bounded))} on its bound")
-            raise FitError("the fit did not converge from any start")
+    starts = [(base.LANDING + dead, base.TAU * ratio) for dead in dead_times for ratio in doublet_taus]
+    best, bounded = fit_once(steps, base, starts, instant_weights)
+    if best is None:
+        if bounded:
+            raise FitError(f"every fit ended with {', '.join(sorted(bounded))} on its bound")
+        raise FitError("the fit did not converge from any start")
     return best

@@ -11,6 +11,8 @@ module arnstage_model #(
     parameter real KICK          = 0.0,    // summing node before the plates land, per volt of vin
     parameter real LANDING       = 0.4,    // plates land after ph2 rises (ns)
     parameter real DEAD_TIME     = 0.3,    // output short opens after ph2 rises (ns)
+    parameter real DWELL         = 0.0,    // further delay of the OTA's first move, per volt of vin (ns/V)
+    parameter real SHORT_GAIN    = 0.0,    // output across the closed short per volt at the summing node
     parameter real SLEW          = 0.5,    // slew rate at a large error (V/ns)
     parameter real TAU           = 1.5,    // linear settling time constant (ns)
     parameter real DOUBLET       = 0.0,    // slow doublet amplitude, a fraction of the step
@@ -100,20 +102,29 @@ module arnstage_model #(
   endfunction
 
   // DEAD TIME AND THE SUMMING NODE'S KICK
-  // The short holds the output at zero until DEAD_TIME. If it opens before the plates land, the
-  // summing node still sits at KICK vin, so the output first heads for -KICK vin / FEEDBACK.
+  // Until the short opens, the OTA drives its current into it, so the output sits at -SHORT_GAIN
+  // times the summing node: KICK vin before the plates land and -FEEDBACK target after. The OTA
+  // starts to move DEAD_TIME + DWELL |vin| after ph2 rises, later for a larger input because the
+  // kick has held it further into overdrive. If that is before the plates land, the output first
+  // heads for -KICK vin / FEEDBACK.
+  function automatic real held(input real since);
+    return -SHORT_GAIN * (since < LANDING ? KICK * sampled : -FEEDBACK * target);
+  endfunction
+
   function automatic real early_target();
     return -KICK * sampled / FEEDBACK;
   endfunction
 
   function automatic real output_now();
-    real since, landed;
+    real since, freed, released, landed;
     if (restarted) return origin + response(target - origin, input_part, $realtime - start);
     since = $realtime - rise;
-    if (since <= DEAD_TIME) return 0.0;
-    if (since <= LANDING) return slewed(early_target(), since - DEAD_TIME);
-    landed = DEAD_TIME < LANDING ? slewed(early_target(), LANDING - DEAD_TIME) : 0.0;
-    return landed + response(target - landed, input_part, since - (DEAD_TIME > LANDING ? DEAD_TIME : LANDING));
+    freed = DEAD_TIME + DWELL * (sampled < 0.0 ? -sampled : sampled);
+    if (since <= freed) return held(since);
+    released = held(freed);
+    if (since <= LANDING) return released + slewed(early_target() - released, since - freed);
+    landed = freed < LANDING ? released + slewed(early_target() - released, LANDING - freed) : released;
+    return landed + response(target - landed, input_part, since - (freed > LANDING ? freed : LANDING));
   endfunction
 
   // AMPLIFY

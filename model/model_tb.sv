@@ -11,6 +11,8 @@ module model_tb #(
     parameter real KICK          = 0.0,
     parameter real LANDING       = 0.4,
     parameter real DEAD_TIME     = 0.3,
+    parameter real DWELL         = 0.0,
+    parameter real SHORT_GAIN    = 0.0,
     parameter real SLEW          = 0.5,
     parameter real TAU           = 1.5,
     parameter real DOUBLET       = 0.0,
@@ -39,7 +41,8 @@ module model_tb #(
 
   arnstage_model #(
       .VREF(VREF), .GAIN_ERROR(GAIN_ERROR), .DAC_ERROR(DAC_ERROR), .OFFSET(OFFSET), .CUBIC(CUBIC),
-      .FEEDBACK(FEEDBACK), .KICK(KICK), .LANDING(LANDING), .DEAD_TIME(DEAD_TIME), .SLEW(SLEW),
+      .FEEDBACK(FEEDBACK), .KICK(KICK), .LANDING(LANDING), .DEAD_TIME(DEAD_TIME), .DWELL(DWELL),
+      .SHORT_GAIN(SHORT_GAIN), .SLEW(SLEW),
       .TAU(TAU), .DOUBLET(DOUBLET), .DOUBLET_TAU(DOUBLET_TAU), .DOUBLET_INPUT(DOUBLET_INPUT), .OFFSET1(OFFSET1), .OFFSET2(OFFSET2), .OFFSET3(OFFSET3),
       .OFFSET4(OFFSET4), .OFFSET5(OFFSET5), .OFFSET6(OFFSET6), .STEP(STEP)
   ) dut (

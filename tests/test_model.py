@@ -20,8 +20,8 @@ CYCLES = [(-0.1, 0), (0.2, 0), (0.65, 3), (-0.55, -3), (0.45, 2), (-0.35, -2), (
 FITTED = CYCLES[:model.FITTED]
 
 KNOWN = stagemodel.Parameters(GAIN_ERROR=0.0012, DAC_ERROR=0.0006, OFFSET=-0.4e-3, CUBIC=-0.6e-3, FEEDBACK=0.17,
-                              KICK=0.3, LANDING=0.4, DEAD_TIME=0.6, SLEW=0.55, TAU=1.4, DOUBLET=5e-4,
-                              DOUBLET_TAU=8.0, DOUBLET_INPUT=2e-4)
+                              KICK=0.3, LANDING=0.4, DEAD_TIME=0.6, DWELL=0.3, SHORT_GAIN=0.1, SLEW=0.55,
+                              TAU=1.4, DOUBLET=0.2, DOUBLET_TAU=0.7, DOUBLET_INPUT=0.005)
 SAMPLES = np.arange(0.0, 20.0 + 0.025, 0.05)
 
 
@@ -77,13 +77,15 @@ def test_cubic_term_is_odd_and_full_at_vref(vin):
     assert stagemodel.target(vin, 0, p) - 4 * vin == pytest.approx(-0.6e-3 * (vin / 0.8) ** 3, abs=1e-12)
 
 
-def test_short_holds_the_output_until_the_dead_time():
-    assert stagemodel.waveform(0.2, 0, np.array([0.0, 0.59]), KNOWN) == pytest.approx([0.0, 0.0])
-    assert stagemodel.waveform(0.2, 0, np.array([0.7]), KNOWN)[0] > 0.0
+def test_short_holds_the_output_on_the_summing_node_until_the_release():
+    # Released at DEAD_TIME + DWELL vin = 0.66 ns
+    held = stagemodel.waveform(0.2, 0, np.array([0.0, 0.65]), KNOWN)
+    assert held == pytest.approx([-0.1 * 0.3 * 0.2, 0.1 * 0.17 * stagemodel.target(0.2, 0, KNOWN)], rel=1e-9)
+    assert stagemodel.waveform(0.2, 0, np.array([0.75]), KNOWN)[0] > held[1] + 1e-3
 
 
 def test_short_opened_before_the_landing_moves_the_wrong_way():
-    p = replace(without_doublet(), DEAD_TIME=0.2, LANDING=0.5)
+    p = replace(without_doublet(), DEAD_TIME=0.2, LANDING=0.5, DWELL=0.0, SHORT_GAIN=0.0)
     early = stagemodel.waveform(0.5, 0, np.array([0.5]), p)[0]
     assert early == pytest.approx(float(stagemodel.slewed(-0.3 * 0.5 / 0.17, 0.3, p)), rel=1e-9)
     assert early < 0.0
@@ -95,7 +97,9 @@ def test_short_opened_before_the_landing_moves_the_wrong_way():
 @pytest.mark.parametrize("tau", [1.4, 2.8])
 def test_tail_returns_the_time_constant(tau):
     steps = steps_of(without_doublet(replace(KNOWN, TAU=tau)))
-    assert stagemodel.tail_time_constant(steps) == pytest.approx(tau, rel=1e-3)
+    found, settled = stagemodel.late_tail(steps)
+    assert found == pytest.approx(tau, rel=1e-3)
+    assert settled == pytest.approx([stagemodel.target(s.vin, s.level, KNOWN) for s in steps], abs=2e-6)
 
 
 def test_tail_of_small_steps_fails():
@@ -103,12 +107,12 @@ def test_tail_of_small_steps_fails():
     steps = [stagemodel.Step(vin, 0, SAMPLES, stagemodel.waveform(vin, 0, SAMPLES, p), SAMPLES * 0.0)
              for vin in (0.001, -0.002, 0.003)]
     with pytest.raises(stagemodel.FitError):
-        stagemodel.tail_time_constant(steps)
+        stagemodel.late_tail(steps)
 
 
 @pytest.mark.parametrize("landing", [0.4, 0.8])
 def test_summing_node_gives_landing_feedback_and_kick(landing):
-    p = replace(KNOWN, LANDING=landing, DEAD_TIME=landing + 0.2)
+    p = replace(KNOWN, LANDING=landing, DEAD_TIME=landing + 0.2, SHORT_GAIN=0.0)
     steps = steps_of(p)
     found = stagemodel.landing_instant(steps)
     assert found == pytest.approx(landing, abs=0.01)
@@ -128,22 +132,25 @@ def test_summing_node_of_the_wrong_sign_fails():
 # FIT
 def test_fit_returns_known_parameters():
     fitted = stagemodel.fit(steps_of(KNOWN))
-    assert fitted.TAU == pytest.approx(1.4, rel=2e-3)
-    assert fitted.SLEW == pytest.approx(0.55, rel=1e-2)
+    # The fast doublet is still 0.7 % of the tail where the time constant is read, so TAU comes out
+    # about 1 % short and the settled values follow.
+    assert fitted.TAU == pytest.approx(1.4, rel=2e-2)
+    assert fitted.SLEW == pytest.approx(0.55, rel=2e-2)
     assert fitted.DEAD_TIME == pytest.approx(0.6, abs=0.01)
-    assert fitted.DOUBLET_TAU == pytest.approx(8.0, rel=0.05)
-    assert fitted.GAIN_ERROR == pytest.approx(0.0012, abs=5e-6)
-    assert fitted.DAC_ERROR == pytest.approx(0.0006, abs=5e-6)
-    assert fitted.OFFSET == pytest.approx(-0.4e-3, abs=5e-6)
-    assert fitted.CUBIC == pytest.approx(-0.6e-3, abs=2e-5)
+    assert fitted.DWELL == pytest.approx(0.3, abs=0.02)
+    assert fitted.DOUBLET_TAU == pytest.approx(0.7, rel=0.2)
+    assert fitted.GAIN_ERROR == pytest.approx(0.0012, abs=3e-5)
+    assert fitted.DAC_ERROR == pytest.approx(0.0006, abs=3e-5)
+    assert fitted.OFFSET == pytest.approx(-0.4e-3, abs=3e-5)
+    assert fitted.CUBIC == pytest.approx(-0.6e-3, abs=5e-5)
     for vin, level in FITTED:
         assert stagemodel.waveform(vin, level, stagemodel.INSTANTS, fitted) == pytest.approx(
-            stagemodel.waveform(vin, level, stagemodel.INSTANTS, KNOWN), abs=1e-5)
+            stagemodel.waveform(vin, level, stagemodel.INSTANTS, KNOWN), abs=5e-5)
 
 
 @pytest.mark.parametrize("tau", [0.7, 1.4])
 def test_fit_tells_time_constants_a_factor_of_two_apart(tau):
-    assert stagemodel.fit(steps_of(replace(KNOWN, TAU=tau))).TAU == pytest.approx(tau, rel=1e-2)
+    assert stagemodel.fit(steps_of(replace(KNOWN, TAU=tau))).TAU == pytest.approx(tau, rel=2e-2)
 
 
 @pytest.mark.parametrize("slew", [0.55, 1.1])
@@ -155,10 +162,10 @@ def test_fit_tells_slew_rates_a_factor_of_two_apart(slew):
 def test_fit_keeps_signs(sign):
     p = replace(KNOWN, GAIN_ERROR=sign * 0.001, DAC_ERROR=-sign * 0.0006, OFFSET=sign * 0.5e-3, CUBIC=sign * 0.8e-3)
     fitted = stagemodel.fit(steps_of(p))
-    assert fitted.GAIN_ERROR == pytest.approx(sign * 0.001, abs=5e-6)
-    assert fitted.DAC_ERROR == pytest.approx(-sign * 0.0006, abs=5e-6)
-    assert fitted.OFFSET == pytest.approx(sign * 0.5e-3, abs=5e-6)
-    assert fitted.CUBIC == pytest.approx(sign * 0.8e-3, abs=2e-5)
+    assert fitted.GAIN_ERROR == pytest.approx(sign * 0.001, abs=3e-5)
+    assert fitted.DAC_ERROR == pytest.approx(-sign * 0.0006, abs=3e-5)
+    assert fitted.OFFSET == pytest.approx(sign * 0.5e-3, abs=3e-5)
+    assert fitted.CUBIC == pytest.approx(sign * 0.8e-3, abs=5e-5)
 
 
 def test_fit_that_ends_on_a_bound_fails():
@@ -167,8 +174,7 @@ def test_fit_that_ends_on_a_bound_fails():
         stagemodel.fit(steps_of(replace(KNOWN, DEAD_TIME=3.5)))
 
 
-@pytest.mark.parametrize("value, ended", [(0.05, ["DOUBLET"]), (-0.04999999, ["DOUBLET"]), (0.049, []),
-                                          (-0.049, [])])
+@pytest.mark.parametrize("value, ended", [(1.0, ["DOUBLET"]), (-0.99999, ["DOUBLET"]), (0.99, []), (-0.99, [])])
 def test_parameter_on_either_bound_is_found(value, ended):
     lower, upper = stagemodel.bounds_of(KNOWN)
     assert stagemodel.on_bounds(replace(KNOWN, DOUBLET=value), lower, upper) == ended
@@ -305,8 +311,9 @@ def test_bench_outside_signoff_fails():
 PRINTED = ("model tt: agreement_mv=0.1068, agreement5_mv=3.729, agreement10_mv=0.4789, fit_agreement_mv=0.1, "
            "fit_agreement5_mv=4.2, fit_agreement10_mv=0.98, sndr_db=61.56, "
            "gain_error_pct=0.12, dac_error_pct=0.06, offset_mv=-0.4, cubic_mv=-0.6, feedback_factor=0.17, "
-           "kick_v_per_v=0.3, landing_ns=0.4, dead_time_ns=0.6, slew_v_per_ns=0.55, tau_ns=1.4, knee_mv=130.9, "
-           "doublet_pct=0.05, doublet_tau_ns=8, doublet_input_pct=0.02, comp_offset_mv=-2.749")
+           "kick_v_per_v=0.3, landing_ns=0.4, dead_time_ns=0.6, dwell_ns_per_v=0.3, short_gain=0.1, "
+           "slew_v_per_ns=0.55, tau_ns=1.4, knee_mv=130.9, "
+           "doublet_pct=20, doublet_tau_ns=0.7, doublet_input_pct=0.5, comp_offset_mv=-2.749")
 
 
 def test_parameters_from_printed_figures():

@@ -13,8 +13,8 @@ module model_restart_tb #(
 
   // Same as KNOWN in tests/test_model.py, without static errors
   arnstage_model #(
-      .FEEDBACK(0.17), .KICK(0.3), .LANDING(0.4), .DEAD_TIME(0.6), .SLEW(0.55), .TAU(1.4), .DOUBLET(5e-4),
-      .DOUBLET_TAU(8.0), .DOUBLET_INPUT(2e-4)
+      .FEEDBACK(0.17), .KICK(0.3), .LANDING(0.4), .DEAD_TIME(0.6), .DWELL(0.3), .SHORT_GAIN(0.1), .SLEW(0.55),
+      .TAU(1.4), .DOUBLET(0.2), .DOUBLET_TAU(0.7), .DOUBLET_INPUT(0.005)
   ) dut (
       .ph1(ph1), .ph1e(ph1e), .ph2(ph2), .vin(vin), .up(up), .dn(dn), .therm(therm), .vres(vres)
   );
