@@ -38,7 +38,7 @@ class Parameters:
         return cls(*[float(value) for value in vector])
 
     def as_dict(self):
-        return asdict(self)
+        return {name: float(value) for name, value in asdict(self).items()}
 
 
 # Read from the record before the fit, and held fixed in it

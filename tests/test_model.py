@@ -224,7 +224,9 @@ def test_agreement_of_a_short_table_fails():
 def test_sv_model_computes_the_python_equations(tmp_path):
     phases = [(stagemodel.Step(vin, level, np.zeros(1), np.zeros(1), np.zeros(1)),
                [level >= k for k in (1, 2, 3)], [level <= -k for k in (1, 2, 3)]) for vin, level in CYCLES]
-    modelled = model.model_steps(tmp_path, KNOWN.as_dict(), phases)
+    # The fit returns numpy scalars, whose repr iverilog's -P would not read as numbers
+    as_numpy = replace(KNOWN, GAIN_ERROR=np.float64(KNOWN.GAIN_ERROR), FEEDBACK=np.float64(KNOWN.FEEDBACK))
+    modelled = model.model_steps(tmp_path, as_numpy.as_dict(), phases)
     expected = np.array([stagemodel.waveform(vin, level, np.array(model.INSTANTS_NS), KNOWN)
                          for vin, level in CYCLES])
     assert modelled == pytest.approx(expected, abs=1e-7)
