@@ -231,7 +231,9 @@ def summing_node(steps, landing, settled=0.5, until=4.0):
 
 
 # LATE TAIL
-def late_tail(steps, upper=20e-3, lower=1e-3, span=1.5):
+# The tail starts at 5 mV, where the fast part of the settling has died out at every corner. From 20 mV
+# it biased TAU by up to 0.3 ns, and the settled values with it.
+def late_tail(steps, upper=5e-3, lower=0.5e-3, span=1.5):
     """Main settling time constant (ns) and the settled value (V) of every step, from their late tails.
 
     Each step's tail starts where its error to the 20 ns value last exceeds UPPER (V). The time

@@ -162,11 +162,23 @@ Real-number model
      held-out steps of the runs in 1. It was not kept, because it was chosen after the held-out figure at ff_hot was seen,
      and a margin of 0.015 mV chosen that way says little.
 
-  The cause is the output's first move the wrong way. In the first 0.4 ns it is about −0.3·vin at every
-  level, and it saturates near 0.18 V. At codes away from mid the output then stays there longer: a
-  0.72 V residue crosses zero about 0.75, 1.0, 1.55 and 1.95 ns after ph2 at levels 0, 1, 2 and 3 at
-  tt. One set of parameters in these forms does not follow that. The three rows stay in
-  ``signoff/pending`` with the figures of attempt 1.
+  The 5 and 10 ns misses come from the output's first move the wrong way. In the first 0.4 ns it is
+  about −0.3·vin at every level, and it saturates near 0.18 V. At codes away from mid the output then
+  stays there longer: a 0.72 V residue crosses zero about 0.75, 1.0, 1.55 and 1.95 ns after ph2 at
+  levels 0, 1, 2 and 3 at tt. One set of parameters in these forms does not follow that.
+
+  The 20 ns miss at ff_hot has another cause, and attempt 3 aimed at the wrong one. It is a static
+  compression at the ends of the range. A line in vin and level through the 20 ns values of the fitted
+  steps already misses the held-out ±0.78 V steps by +0.415 and −0.479 mV, and the same line with a
+  vin³ term misses them by 0.144 mV (a rerun of attempt 1 at ff_hot at commit 0443d94, which gave its
+  figures again). No setting of the settling terms can make up for a transfer that has no third-order
+  term.
+- **Fitted parameters on their bounds.** The fit of the three attempts above returned curve-fit values
+  rather than the quantities named. ``doublet_pct`` sat on its +50 % bound at tt, ss_cold and ff_hot,
+  and TAU was 0.94 ns at ff_hot, where the transistor error decays with 1.9 to 2.3 ns, and nothing
+  failed. A fitted parameter that ends within 0.1 % of its range from a bound now fails the model bench,
+  and the ranges are physical ones.
+
 
 Encoder and flow
 ----------------

@@ -169,9 +169,9 @@ def test_fit_keeps_signs(sign):
 
 
 def test_fit_that_ends_on_a_bound_fails():
-    # The short opens 3.5 ns into the phase, past the range of the dead time.
+    # The short opens 3.5 ns into the phase at every input, past the range of the dead time.
     with pytest.raises(stagemodel.FitError, match="DEAD_TIME"):
-        stagemodel.fit(steps_of(replace(KNOWN, DEAD_TIME=3.5)))
+        stagemodel.fit(steps_of(replace(KNOWN, DEAD_TIME=3.5, DWELL=0.0)))
 
 
 @pytest.mark.parametrize("value, ended", [(1.0, ["DOUBLET"]), (-0.99999, ["DOUBLET"]), (0.99, []), (-0.99, [])])
