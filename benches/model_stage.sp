@@ -95,6 +95,7 @@ ct6 t6 0 5f
 
 .control
 set num_threads=1
+* The summing nodes give the model its kick, the plates' landing and the feedback factor.
 save v(ph1e) v(ph2) v(vinp) v(vinn) v(voutp) v(voutn) v(xstage.sump) v(xstage.sumn) v(up1) v(up2) v(up3) v(dn1) v(dn2) v(dn3)
 * At tt a 50 ps step gave held-out agreements of 0.155, 22.83 and 2.766 mV at 20, 5 and 10 ns, against
 * 0.124, 22.78 and 2.768 mV at 200 ps, with the fit rerun on each. reltol 1e-3 moved the 20 ns values

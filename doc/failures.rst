@@ -178,6 +178,68 @@ Real-number model
   and TAU was 0.94 ns at ff_hot, where the transistor error decays with 1.9 to 2.3 ns, and nothing
   failed. A fitted parameter that ends within 0.1 % of its range from a bound now fails the model bench,
   and the ranges are physical ones.
+- **Settling after the phase order change.** With the output short held until the plates land, the
+  wrong-way move is gone. The output now sits near zero until about 1 ns after ph2 (the 0.8 V step
+  passes 50 mV at 1.0 ns at tt and 1.3 ns at ss_hot), then settles with two modes: a late tail of 1.8 to 2.3 ns and a faster part that has died out by the
+  time the error is 5 mV. The model now takes, in this order:
+
+  - the settled transfer, 4·(1 − g)·(vin − d·Vref·(1 − e)/4) + offset + cubic·(vin/Vref)³, fitted to
+    the settled value that the late tail of each step extrapolates to;
+  - the summing node before and after the plates land (KICK·vin, then −FEEDBACK·(target − vout)) and
+    the landing instant, read from the saved summing nodes;
+  - the output across the closed short, −SHORT_GAIN times the summing node;
+  - the release at DEAD_TIME + DWELL·|vin|, because a larger input holds the OTA further into overdrive
+    while the short is closed;
+  - slewing as tanh of the summing-node error, dv/dt = SLEW·tanh(FEEDBACK·e/knee), with
+    knee = FEEDBACK·SLEW·TAU;
+  - TAU, the late tail's time constant, read from 5 mV down to 0.5 mV of every step;
+  - a doublet (DOUBLET·step + DOUBLET_INPUT·4·vin)·(exp(−t/DOUBLET_TAU) − exp(−t/TAU)).
+
+  The fitted doublet comes out faster than TAU (0.31 to 0.76 ns, 19 to 50 % of the step), so it is the
+  faster of the two modes rather than a slow booster tail. The 0.1 to 0.2 mV slow part seen after 12 ns
+  is not resolved by it. The 5 and 10 ns rows are still missed. At 5 ns the worst held-out steps are
+  ±0.78 V at ±3 at tt, where the transistors start later than DWELL extrapolates from the fitted inputs
+  (which reach only ±0.65 V), and +0.02 V at +1 and +0.22 V at +2 at ff_hot and ss_hot, where the model
+  runs ahead with almost no dwell. At 10 ns they are the ±0.78 V steps at tt and ss_hot. A second dwell
+  term in the residue's magnitude moved none of these by more than 0.5 mV. Attempts on the new
+  circuit, each at 20, 5 and 10 ns on the held-out steps (bench runs of ``signoff sim
+  signoff/arnstage.toml model --corner C -j 1``; the tt and ff_hot records came from commit f301f19 with
+  the circuit of 1b2a183, the ss_hot and ss_cold records from d47f422, and attempts 2 and 3 were fitted
+  to those records outside the bench):
+
+  1. TAU from a tail read from 20 mV and a slow doublet (at least 1.5·TAU), with TAU read again after
+     the fitted doublet was taken off the records, three times: 0.458, 16.2 and 2.53 mV at tt, 4.78,
+     81.3 and 15.1 mV at ff_hot (the doublet ran to −4.6 % and TAU to 3.09 ns). At ss_hot and ss_cold
+     every fit ended with the doublet on a bound, so the bench failed.
+  2. The doublet's time constant read from the tail and TAU fitted below it, with the held output and
+     the dwell: 0.315, 13.2 and 2.26 mV at tt, 0.355, 15.6 and 0.766 mV at ff_hot, 0.928, 9.18 and
+     2.07 mV at ss_hot. At ss_cold TAU ended on its bound.
+  3. TAU from the tail, the doublet free on either side of it, and the settled transfer fitted with the
+     settling terms: 0.320, 13.0 and 2.23 mV at tt, 0.364, 15.2 and 0.693 mV at ff_hot, 0.870, 7.08 and
+     1.67 mV at ss_hot, 0.158, 1.51 and 0.217 mV at ss_cold. The cubic term and the input-driven
+     settling terms trade off inside the fitted range and part at ±0.78 V.
+  4. The settled transfer from the tails' settled values, read from 20 mV (commit 9d22d2b): 0.361, 14.9
+     and 2.37 mV at tt, 0.446, 15.5 and 0.733 mV at ff_hot.
+
+  The tail is now read from 5 mV, the start that gave the least 20 ns error on the fitted steps at the
+  four corners (0.301 mV worst, against 0.526 mV from 20 mV). The held-out figures of commit a992022
+  are in the table below. ``model_agreement_5ns`` and ``model_agreement_10ns`` stay in
+  ``signoff/pending`` with these figures.
+
+  ==========  =========  ========  =========  =============
+  Corner      20 ns      5 ns      10 ns      SNDR (model)
+  ==========  =========  ========  =========  =============
+  tt          0.267 mV   12.8 mV   2.63 mV    61.6 dB
+  ss_hot      0.292 mV   10.0 mV   1.90 mV    61.5 dB
+  ss_cold     0.342 mV   2.65 mV   0.402 mV   61.6 dB
+  ff_cold     0.134 mV   7.53 mV   1.05 mV    61.6 dB
+  ff_hot      0.098 mV   15.4 mV   0.891 mV   61.5 dB
+  ==========  =========  ========  =========  =============
+- **Model parameters dropped on the way to Icarus.** The settled transfer comes from numpy, and the
+  repr of a numpy scalar (``np.float64(...)``) handed to ``iverilog -P`` left the parameter at its
+  default without an error, so the SV model ran with no gain, DAC or cubic error (1.57 mV at tt against
+  0.361 mV from the same fit in Python). The parameters are now passed as plain floats, and the test
+  that compares the SV model with the Python equations hands it numpy values.
 
 
 Encoder and flow
