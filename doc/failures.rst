@@ -180,8 +180,9 @@ Real-number model
   and the ranges are physical ones.
 - **Settling after the phase order change.** With the output short held until the plates land, the
   wrong-way move is gone. The output now sits near zero until about 1 ns after ph2 (the 0.8 V step
-  passes 50 mV at 1.0 ns at tt and 1.3 ns at ss_hot), then settles with two modes: a late tail of 1.8 to 2.3 ns and a faster part that has died out by the
-  time the error is 5 mV. The model now takes, in this order:
+  passes 50 mV at 1.0 ns at tt and 1.3 ns at ss_hot), then settles with two modes: a late tail of 1.3
+  to 2.3 ns and a faster part that has died out by the time the error is 5 mV. The model now takes, in
+  this order:
 
   - the settled transfer, 4·(1 − g)·(vin − d·Vref·(1 − e)/4) + offset + cubic·(vin/Vref)³, fitted to
     the settled value that the late tail of each step extrapolates to;
@@ -195,7 +196,7 @@ Real-number model
   - TAU, the late tail's time constant, read from 5 mV down to 0.5 mV of every step;
   - a doublet (DOUBLET·step + DOUBLET_INPUT·4·vin)·(exp(−t/DOUBLET_TAU) − exp(−t/TAU)).
 
-  The fitted doublet comes out faster than TAU (0.31 to 0.76 ns, 19 to 50 % of the step), so it is the
+  The fitted doublet comes out faster than TAU (0.31 to 0.76 ns, 17 to 50 % of the step), so it is the
   faster of the two modes rather than a slow booster tail. The 0.1 to 0.2 mV slow part seen after 12 ns
   is not resolved by it. The 5 and 10 ns rows are still missed. At 5 ns the worst held-out steps are
   ±0.78 V at ±3 at tt, where the transistors start later than DWELL extrapolates from the fitted inputs
@@ -221,8 +222,8 @@ Real-number model
   4. The settled transfer from the tails' settled values, read from 20 mV (commit 9d22d2b): 0.361, 14.9
      and 2.37 mV at tt, 0.446, 15.5 and 0.733 mV at ff_hot.
 
-  The tail is now read from 5 mV, the start that gave the least 20 ns error on the fitted steps at the
-  four corners (0.301 mV worst, against 0.526 mV from 20 mV). The held-out figures of commit a992022
+  The tail is now read from 5 mV, the start that gave the least 20 ns error on the fitted steps at tt,
+  ss_hot, ss_cold and ff_hot (0.301 mV worst, against 0.526 mV from 20 mV). The held-out figures of commit a992022
   are in the table below. ``model_agreement_5ns`` and ``model_agreement_10ns`` stay in
   ``signoff/pending`` with these figures.
 
@@ -237,8 +238,8 @@ Real-number model
   ==========  =========  ========  =========  =============
 - **Model parameters dropped on the way to Icarus.** The settled transfer comes from numpy, and the
   repr of a numpy scalar (``np.float64(...)``) handed to ``iverilog -P`` left the parameter at its
-  default without an error, so the SV model ran with no gain, DAC or cubic error (1.57 mV at tt against
-  0.361 mV from the same fit in Python). The parameters are now passed as plain floats, and the test
+  default without an error, so the SV model ran with no gain, DAC or cubic error (1.57 mV at tt at
+  commit 0cab08f, against 0.361 mV from the same fit in Python). The parameters are now passed as plain floats, and the test
   that compares the SV model with the Python equations hands it numpy values.
 
 
