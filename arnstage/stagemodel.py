@@ -1,4 +1,4 @@
-from dataclasses import asdict, dataclass, fields, replace
+from dataclasses import asdict, dataclass, replace
 
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
@@ -29,13 +29,6 @@ class Parameters:
     DOUBLET: float = 0.0
     DOUBLET_TAU: float = 10.0
     DOUBLET_INPUT: float = 0.0
-
-    def vector(self):
-        return np.array([getattr(self, field.name) for field in fields(self)])
-
-    @classmethod
-    def from_vector(cls, vector):
-        return cls(*[float(value) for value in vector])
 
     def as_dict(self):
         return {name: float(value) for name, value in asdict(self).items()}
@@ -149,15 +142,6 @@ def waveform(vin, level, t, p):
     late = t > start
     output[late] = landed + response(target(vin, level, p) - landed, 4.0 * vin, t[late] - start, p)
     return output
-
-
-def summing_waveform(vin, level, t, output, p):
-    """Differential summing node for a given output: KICK vin plus FEEDBACK output before the plates
-    land, -FEEDBACK (target - output) after."""
-    t = np.asarray(t, dtype=float)
-    before = p.KICK * vin + p.FEEDBACK * output
-    after = -p.FEEDBACK * (target(vin, level, p) - output)
-    return np.where(t < p.LANDING, before, after)
 
 
 # TRANSISTOR STEPS
@@ -290,7 +274,7 @@ def tolerance(t):
 INSTANTS = np.array([5.0, 10.0, 20.0])
 
 
-def bounds_of(measured):
+def bounds_of():
     lower = np.array([BOUNDS[name][0] for name in FITTED], dtype=float)
     upper = np.array([BOUNDS[name][1] for name in FITTED], dtype=float)
     return lower, upper
@@ -333,7 +317,7 @@ def measured_parameters(steps):
 
 def fit_once(steps, base, starts, instant_weights):
     """Best of the fits from every start that ends inside every range, and the parameters that ended on a bound."""
-    lower, upper = bounds_of(base)
+    lower, upper = bounds_of()
     room = ON_BOUND * (upper - lower)
     best, best_worst, bounded = None, np.inf, set()
     for dead_time, doublet_tau in starts:
@@ -361,7 +345,7 @@ def fit(steps, dead_times=(0.2, 0.6), doublet_taus=(0.5, 3.0), instant_weights=(
 
     Each sample is weighted by the agreement asked at its instant, and the instants that the rows read
     are added with INSTANT_WEIGHTS times their weight. The fit starts with the release DEAD_TIMES (ns)
-    after the landing and the slow doublet DOUBLET_TAUS times TAU, and keeps, of the fits that end
+    after the landing and the doublet DOUBLET_TAUS times TAU, and keeps, of the fits that end
     inside every range, the one whose worst error at the instants is least.
     """
     check_steps(steps)

@@ -176,7 +176,7 @@ def test_fit_that_ends_on_a_bound_fails():
 
 @pytest.mark.parametrize("value, ended", [(1.0, ["DOUBLET"]), (-0.99999, ["DOUBLET"]), (0.99, []), (-0.99, [])])
 def test_parameter_on_either_bound_is_found(value, ended):
-    lower, upper = stagemodel.bounds_of(KNOWN)
+    lower, upper = stagemodel.bounds_of()
     assert stagemodel.on_bounds(replace(KNOWN, DOUBLET=value), lower, upper) == ended
 
 
