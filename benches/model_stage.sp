@@ -99,7 +99,7 @@ set num_threads=1
 save v(ph1e) v(ph2) v(vinp) v(vinn) v(voutp) v(voutn) v(xstage.sump) v(xstage.sumn) v(up1) v(up2) v(up3) v(dn1) v(dn2) v(dn3)
 * At tt a 50 ps step gave held-out agreements of 0.237, 12.64 and 2.619 mV at 20, 5 and 10 ns, against
 * 0.267, 12.75 and 2.634 mV at 200 ps, with the fit rerun on each. reltol 1e-3 moved the 20 ns values
-* by 0.43 mV, so the bench keeps 1e-4.
+* by 0.43 mV in the check before the phase order change, so the bench keeps 1e-4.
 tran 200p 950n
 set wr_singlescale
 set wr_vecnames
