@@ -49,6 +49,10 @@ lsumn sumn vcmi 1k
 bcmc cmcdc 0 v = 0.5*(v(voutp)+v(voutn)) - v(vcm) + v(vbcm)
 lcmc cmcdc cmcfb 1k
 
+* Newton from zero fails at ss_cold, and the stepping that follows can land on a state with both
+* outputs near vss and cmc above vdd. Starting the outputs on vcm leads it to the working point.
+.nodeset v(voutp)=0.8 v(voutn)=0.8
+
 * INJECTION
 * Bench only. Voltage and current injection at the break, combined as Middlebrook's double injection.
 vinject cmcota cmcfb dc 0 ac 1

@@ -357,18 +357,29 @@ The model
 ---------
 
 The real-number model (``model/arnstage_model.sv``) samples the input and latches six comparators with
-their offsets when ph1e falls, subtracts the DAC level, and amplifies the residue with a static gain
-error, an offset, a DAC-step error, a delay, a slew that follows tanh of the remaining error, linear
-settling with TAU and a doublet. The ``model`` bench fits these at each corner from a whole-stage run of
-11 residue steps of both signs (0.4 and 0.8 V at mid code, 0.2 to 0.4 V at ±1 to ±3, and ±0.72 V at ±2
-and ±3) and one comparator run. It then runs the model in Icarus through these and through 7 held-out
-steps of the same run, among them the ramp's ends (±0.78 V at ±3) and ±0.72 V residues at levels +2, +1,
-0 and −1, and the agreement rows read the held-out steps only. If the DAC select changes inside ph2 (a
-reset asserted there), the model restarts its response from its present output. The fitted doublet is not the booster doublet: at
-several corners it sits on its bound with a time constant near TAU and shapes the main settling, and the
-slow tail of 0.1 to 0.2 mV after 12 ns stays below what the fit resolves. The long records (an 8192-point
-spectrum and a 10-bit code-density ramp) are run by ``make linearity`` and reported in the linearity note
-beside this datasheet.
+their offsets when ph1e falls, subtracts the DAC level, and follows the amplify phase term by term:
+
+- the settled residue, 4·(1 − g)·(vin − d·Vref·(1 − e)/4) + offset + cubic·(vin/Vref)³, whose cubic term
+  takes the capacitors' voltage coefficient and the OTA's compression at full swing;
+- the summing node's kick before the plates land (KICK·vin) and its step when they land
+  (−FEEDBACK·(target − vout)), read from the summing nodes that the bench saves;
+- the output held across the closed short (−SHORT_GAIN times the summing node), released after
+  DEAD_TIME + DWELL·|vin|;
+- slewing as tanh of the error that the input pair sees, dv/dt = SLEW·tanh(FEEDBACK·e/knee), with
+  knee = FEEDBACK·SLEW·TAU;
+- linear settling with TAU, read from the late tail of every step between 5 and 0.5 mV;
+- a doublet, (DOUBLET·step + DOUBLET_INPUT·4·vin)·(exp(−t/DOUBLET_TAU) − exp(−t/TAU)).
+
+The ``model`` bench fits these at each corner from a whole-stage run of 11 residue steps of both signs
+(0.4 and 0.8 V at mid code, 0.2 to 0.4 V at ±1 to ±3, and ±0.72 V at ±2 and ±3) and one comparator run,
+and fails if a fitted parameter ends on its bound. It then runs the model in Icarus through these and
+through 7 held-out steps of the same run, among them the ramp's ends (±0.78 V at ±3) and ±0.72 V residues
+at levels +2, +1, 0 and −1, and the agreement rows read the held-out steps only. If the DAC select changes
+inside ph2 (a reset asserted there), the model restarts its response from its present output. The
+fitted doublet is faster than TAU (0.3 to 0.8 ns), so it is the faster of the two settling modes and not
+the booster doublet, and the slow part of 0.1 to 0.2 mV seen after 12 ns is not modelled. The long
+records (an 8192-point spectrum and a 10-bit code-density ramp) are run by ``make linearity`` and
+reported in the linearity note beside this datasheet.
 
 The encoder
 -----------

@@ -298,8 +298,10 @@ Encoder after the design review
 - **The model fault lost its row.** Once the agreement rows read the held-out steps, ``model_agreement``
   missed at ff_hot without any fault (0.523 mV), and signoff refused the fault on the feedback capacitors
   because its row fails without it. The stretch row ``model_sndr`` (22 dB with the fault at tt, against
-  61.6 dB) can't take its place: a run of that row alone judged nothing. The fault stays built and run,
-  and is listed in ``signoff/pending`` until ``model_agreement`` is met.
+  61.6 dB) can't take its place: a run of that row alone judged nothing. The fault stayed built and run,
+  and was listed in ``signoff/pending`` until ``model_agreement`` was met again with the cubic term of
+  the static transfer. On a copy of commit a992022 with the fault applied, the model bench then gave
+  51.6, 73.6 and 56.1 mV at tt, ff_hot and ss_cold, and the fault left the list.
 
 Phase order
 -----------
@@ -335,3 +337,9 @@ Next stage
   therefore about 0.5 % of the residue, and no change to its timing or output can bring the row to
   0.8 mV while the bench's next stage samples this way. The row stays in ``signoff/pending`` with its
   figure.
+- **CM loop lost at ss_cold.** After the phase-order change and the new bias, ``cmloop`` at ss_cold gave no
+  unity-gain crossing in the clean-clone CI run of d962c2e: Newton's method from zero failed, and gmin and
+  source stepping then ended on a state with both outputs at 0.04 V and cmc above vdd, where the loop
+  gain stays below 0 dB. The drivers were right in that state (short open, replica at vcm). A nodeset
+  that starts both outputs on vcm leads the stepping to the working point, with 86.9° at ss_cold and 90.5
+  to 95.4° at the other corners.
