@@ -34,7 +34,8 @@ save clkc inp inn refp refn q
 
 * The record starts at 40 ns because the first decision follows no top-plate
 * reset. It ends just after the last rising clkc edge, which has no decision.
-tran 50p 6.073u 40n 100p
+* A 100 ps step gave every sample's offset within 0.01 mV of a 50 ps step (sigma 5.257 mV both).
+tran 100p 6.073u 40n 200p
 
 linearize clkc inp inn refp refn q
 set wr_singlescale

@@ -1,7 +1,8 @@
 ARNSTAGE ramp over 100 cycles, encoder in d_cosim
 * reltol 1e-3 halves the time points. With a 200 ps step it read the residue error within 0.011 mV
 * of a 100 ps step at reltol 1e-4, and a 400 ps step read every cycle's residue within 0.067 mV of
-* the 200 ps step, both at tt.
+* the 200 ps step, both at tt. An 800 ps step read every cycle's residue within 0.14 mV of the 400 ps
+* step at tt and 0.042 mV at ff_hot, with the same codes.
 .options reltol=1e-3
 .include lib/supplies.inc
 .include lib/clocks.inc
@@ -33,7 +34,7 @@ set num_threads=1
 save ph1e ph2 xstage.xdrivers.ph2late vinp vinn voutp voutn xnext.holdp xnext.holdn code2 code1 code0 up1 up2 up3 dn1 dn2 dn3
 
 * Two warm-up cycles are left out of the record.
-tran 400p 5.1u 100n
+tran 800p 5.1u 100n
 
 set wr_singlescale
 set wr_vecnames

@@ -78,19 +78,19 @@ in `doc/crossings.rst`.
 
 ## Planted faults
 
-The figures are those of the `faults` check in the CI run of 8636206, except where a note below says
-otherwise.
+The figures are those of the `faults` check in the clean-clone CI run of d962c2e.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (2.5 to 51.5 dB over the five corners) |
+| The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (−34.4 dB at ss_cold, missed at three of the five corners) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
 | The encoder's code summed from select units 1 and 2 only, as if the units were indexed from 1 | `tests/faults/encoder_code_sum.patch` | `logic_bench` (533 failures) |
-| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (33.2 mV at tt), only because the output clips: the fit would absorb a gain change within the swing. Listed in `signoff/pending`, because `model_agreement` misses at ff_hot without it |
+| Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (39.3 to 70.2 mV, missed at every corner), only because the output clips: the fit would absorb a gain change within the swing |
 
-The `faults` check gave the same 533 failures for the logic fault. The model fault's figure comes from `signoff sim
-signoff/arnstage.toml model --corner tt -j 1` on a copy of the tree with its patch applied, with the rows
-read on the held-out steps.
+With the booster fault, `ota_dc` at tt and ff_cold still reads 96.5 and 98.5 dB. Its seeded operating
+point lands on the faulted booster's balanced point, which is unstable, and a DC analysis can't tell an
+unstable balance from a stable one. The layout fault's figure is from the `faults` check of
+`signoff/ota.toml` in the same run.
 
 ## Run time
 
@@ -102,10 +102,10 @@ CI, at the corners named.
 | `settle` | 200 ps | within 0.001 mV of 10 ps at 20 ns, at tt, ss_hot and ff_hot |
 | `gain` | 200 ps | within 0.0016 % of 20 ps, at tt (100 ps read within 0.002 % of 10 ps) |
 | `power` | 200 ps, reltol 1e-3 | 3.055 against 3.056 mW at 50 ps, and 3.0555 against 3.0549 mW at reltol 1e-4, at tt |
-| `ramp` | 400 ps, reltol 1e-3 | every cycle's residue within 0.067 mV of 200 ps, which read within 0.011 mV of 100 ps at reltol 1e-4, at tt |
+| `ramp` | 800 ps, reltol 1e-3 | every cycle's residue within 0.14 mV of 400 ps at tt and 0.042 mV at ff_hot, with the same codes; 400 ps read within 0.067 mV of 200 ps, and 200 ps within 0.011 mV of 100 ps at reltol 1e-4, at tt |
 | `overload` | 400 ps, reltol 1e-3 | recovery within 0.005 mV of 50 ps at reltol 1e-4 (0.010 against 0.015 mV), at tt |
 | `sine` | 200 ps, reltol 1e-3 | within 0.015 mV of 100 ps at reltol 1e-4, at tt |
-| `comp` | 50 ps | a 61 mV input span in place of 121 mV gave the same offset, at tt |
+| `comp` | 100 ps | every one of the 30 samples' offsets within 0.01 mV of 50 ps, at tt; a 61 mV input span in place of 121 mV gave the same offset |
 | `startup` | 1 ns, reltol 1e-3 | start-up time within one 50 ns cycle and final CM error within 1.6 mV of reltol 1e-4, at tt, −40 and 85 °C |
 | `model` | 200 ps | held-out agreement within 0.031 mV at 20 ns, 0.05 mV at 5 ns and 0.002 mV at 10 ns of 50 ps, at tt |
 
