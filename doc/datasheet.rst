@@ -202,8 +202,8 @@ counted at 3,000 µm². The estimate is not a layout and is marked as one.
 Power
 -----
 
-The stage takes 3.06 mW at tt from its supply, the references and the bias current, over 20 clocked
-cycles of a full-scale ramp (``power``). The split below comes from the same deck with each block fed
+The stage takes 3.08 mW at tt from its supply, the references and the bias current, over 20 clocked
+cycles of a full-scale ramp (``power`` in the CI run named under Results). The split below comes from the same deck with each block fed
 through its own ammeter (``python3 -m arnstage.power_blocks``, a deck generated from ``benches/power.sp``
 and ``spice/arnstage.spice``), run once at tt on the tree of commit e6bad63 with the d_cosim delay of
 1.36 ns then in use.
@@ -244,19 +244,18 @@ of the whole summing node over Cs², which at tt and 85 °C is 1430 fF and 119.6
 ``.noise`` run of the sampling network, so the larger is used. The summing-node capacitance is measured
 with equal and opposite probes on both summing nodes, so the input pair's Cgs counts whole. By hand,
 √(2kT·1430 fF)/(4 × 248.65 fF) at 358.15 K is 119.57 µV, as the run prints. The amplify-phase noise
-splits over the
-device groups as below, in percent of its output noise power, from ngspice's per-device noise in the
+splits over the device groups as below, in percent of its output noise power, from ngspice's per-device noise in the
 ``noise`` runs at 85 °C of the CI run named under Results. The tail and the bias give under 0.001 %.
 
 ===========  ====  ===============  =======  ======
 Group        tt    ss_hot, ss_cold  ff_cold  ff_hot
 ===========  ====  ===============  =======  ======
-Input pair   48.0  47.4             47.4     46.3
-Sinks        21.6  22.1             21.0     20.9
-Sources      14.8  14.3             15.1     14.8
-Boosters     12.1  11.2             13.7     13.9
-Cascodes     2.0   2.5              1.9      2.4
-Switches     1.5   2.5              1.1      1.8
+Input pair   47.0  46.3             46.6     45.5
+Sinks        21.3  21.7             20.8     20.7
+Sources      14.3  13.8             14.6     14.3
+Boosters     14.1  13.4             15.1     15.4
+Cascodes     1.9   2.4              1.9      2.4
+Switches     1.5   2.4              1.1      1.7
 ===========  ====  ===============  =======  ======
 
 The OTA

@@ -328,15 +328,15 @@ Phase order
 Next stage
 ----------
 
-- **Held value off by 4.9 % of the residue.** ``ramp`` at tt gave 35.7 mV between the value held on the
+- **Held value off by 4.9 % of the residue.** ``ramp`` at tt (``signoff sim``, commit 1b2a183) gave 35.7 mV between the value held on the
   next stage's capacitors and the residue as ph2 falls, after the mean over the record (0.42 mV) was
   removed, against 0.8 mV. The error grows with the residue, about 4.9 % of it. The next-stage sampler
   alone, driven by ideal levels in a scratch deck at tt, holds 0.3714 V for 0.36 V and 0.7519 V for
   0.72 V, 3.2 % and 4.4 % high: its CMOS switch puts a signal-dependent charge on its own top-plate
   capacitors, and the mean over the record removes only the constant part. This stage's own share is
   therefore about 0.5 % of the residue, and no change to its timing or output can bring the row to
-  0.8 mV while the bench's next stage samples this way. The row stays in ``signoff/pending`` with its
-  figure.
+  0.8 mV while the bench's next stage samples this way. The CI run of 74eba97 gave 22.4 to 47.7 mV over
+  the five corners. The row stays in ``signoff/pending`` with its figures.
 - **CM loop lost at ss_cold.** After the phase-order change and the new bias, ``cmloop`` at ss_cold gave no
   unity-gain crossing in the clean-clone CI run of d962c2e: Newton's method from zero failed, and gmin and
   source stepping then ended on a state with both outputs at 0.04 V and cmc above vdd, where the loop
