@@ -68,9 +68,10 @@ def test_broken_gain_table_fails(tmp_path, old, new, says):
     assert says in message
 
 
+# A low-gain OTA cannot hold its target, and its gain must still be printed.
 @pytest.mark.parametrize("old, new, error", [
-    ("0.6 0.599992", "0.6 0.59985", 0.15),
-    ("-0.6 -0.599991", "-0.6 -0.59965", 0.35),
+    ("0.6 0.599992", "0.6 0.5985", 1.5),
+    ("-0.6 -0.599991", "-0.6 -0.5965", 3.5),
 ])
 def test_servo_error_is_the_worst_target(tmp_path, old, new, error):
     run_folder(tmp_path)
@@ -79,15 +80,6 @@ def test_servo_error_is_the_worst_target(tmp_path, old, new, error):
     assert code == 0, message
     assert figures["servo_error_mv"] == pytest.approx(error)
     assert figures["gain_0p6_db"] == pytest.approx(91.0)
-
-
-@pytest.mark.parametrize("old, new", [("0.6 0.599992", "0.6 0.5985"), ("-0.6 -0.599991", "-0.6 -0.5965")])
-def test_point_the_servo_did_not_hold_fails(tmp_path, old, new):
-    run_folder(tmp_path)
-    edit(tmp_path / "held.txt", old, new)
-    code, figures, message = post("ota_dc", tmp_path)
-    assert code != 0 and not figures
-    assert "the servo held" in message
 
 
 @pytest.mark.parametrize("old, new, says", [

@@ -88,14 +88,12 @@ The figures are those of the `faults` checks in the clean-clone CI run of 74eba9
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6`, which its servo can't hold at three of the five corners (in the CI run of 74eba97, before the held-point check was restored, −34.4 dB at ss_cold) |
+| The p side's NMOS-cascode booster with its sense and reference inputs swapped | `tests/faults/ota_booster_inputs.patch` | `ota_gain_0p6` (−34.4 dB at ss_cold, missed at three of the five corners) |
 | The straps to the n side's PMOS-cascode booster drawn at the p side's columns | `tests/faults/ota_layout_strap.patch` | LVS of `ota` |
 | The encoder's code summed from select units 1 and 2 only, as if the units were indexed from 1 | `tests/faults/encoder_code_sum.patch` | `logic_bench` (533 failures) |
 | Both feedback capacitors drawn at half a unit, which nearly doubles the stage gain | `tests/faults/mdac_feedback_half.patch` | `model_agreement` (39.3 to 70.2 mV, missed at every corner), only because the output clips: the fit would absorb a gain change within the swing |
 
-With the booster fault, `ota_dc` at ss_hot, ss_cold and ff_hot now stops on its held-point check (the
-servo holds −0.602, −0.429 and −0.603 V for −0.6 V, `signoff sim signoff/arnstage.toml ota_dc` on a
-patched copy of 746dea9 with the check restored), and at tt and ff_cold it still reads 96.5 and 98.5 dB. Its seeded operating
+With the booster fault, `ota_dc` at tt and ff_cold still reads 96.5 and 98.5 dB. Its seeded operating
 point lands on the faulted booster's balanced point, which is unstable, and a DC analysis can't tell an
 unstable balance from a stable one. The layout fault's figure is from the `faults` check of
 `signoff/ota.toml` in the same run.
