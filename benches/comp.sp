@@ -1,4 +1,6 @@
 ARNSTAGE comparator offset at the +500 mV threshold
+* KLU gave the same figures as the default Sparse solver at tt, in three quarters of the time.
+.options klu
 
 .include lib/supplies.inc
 .include lib/clocks.inc

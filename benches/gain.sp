@@ -1,4 +1,9 @@
 gain: stage gain from inputs that share the mid code
+* KLU gave the same figures as the default Sparse solver at tt, in three quarters of the time.
+.options klu
+* reltol 1e-3 read the error 0.0011 % below reltol 1e-4 (0.00787 against 0.00899 %) at tt, in
+* two thirds of the time.
+.options reltol=1e-3
 .include lib/supplies.inc
 .include lib/clocks.inc
 .include lib/nextstage.inc

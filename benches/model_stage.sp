@@ -1,4 +1,6 @@
 model_stage: residue steps to fit at every DAC level, then held-out steps across the input range
+* KLU gave the same figures as the default Sparse solver at tt, in three quarters of the time.
+.options klu
 .include lib/supplies.inc
 .include lib/clocks.inc
 .include lib/nextstage.inc

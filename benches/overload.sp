@@ -1,7 +1,13 @@
 ARNSTAGE overload recovery: one cycle at each end past full scale between normal cycles, encoder in d_cosim
+* KLU gave the same figures as the default Sparse solver at tt, in three quarters of the time.
+.options klu
 .options reltol=1e-3
 * A 400 ps step read the recovery within 0.005 mV of a 50 ps step at reltol 1e-4 (0.010 against
 * 0.015 mV at tt).
+* The encoder's XSPICE devices make ngspice cut trtol to 1 for the whole circuit. xtrtol=7 keeps its
+* default of 7: it read the recovery as 0.043 against 0.0094 mV at trtol 1, and the normal residue
+* within 0.1 mV, at tt, in 60 % of the CPU time.
+.options xtrtol=7
 .include lib/supplies.inc
 .include lib/clocks.inc
 .include lib/encoder.inc

@@ -1,4 +1,6 @@
 ARNSTAGE fast full-scale input, encoder in d_cosim
+* KLU gave the same figures as the default Sparse solver at tt, in three quarters of the time.
+.options klu
 * A 200 ps step at reltol 1e-3 read the residue error within 0.015 mV of a 100 ps step at 1e-4,
 * at tt.
 .options reltol=1e-3

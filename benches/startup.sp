@@ -1,4 +1,6 @@
 startup: supply ramp with clocks running, output common mode and tail current
+* KLU gave the same figures as the default Sparse solver at tt, in three quarters of the time.
+.options klu
 * reltol 1e-3 gave the start-up time within one cycle and the final CM error within 1.6 mV of
 * reltol 1e-4 at tt, -40 and 85 C, in half the time.
 .options reltol=1e-3

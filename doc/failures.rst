@@ -330,13 +330,46 @@ Next stage
 
 - **Held value off by 4.9 % of the residue.** ``ramp`` at tt (``signoff sim``, commit 1b2a183) gave 35.7 mV between the value held on the
   next stage's capacitors and the residue as ph2 falls, after the mean over the record (0.42 mV) was
-  removed, against 0.8 mV. The error grows with the residue, about 4.9 % of it. The next-stage sampler
-  alone, driven by ideal levels in a scratch deck at tt, holds 0.3714 V for 0.36 V and 0.7519 V for
-  0.72 V, 3.2 % and 4.4 % high: its CMOS switch puts a signal-dependent charge on its own top-plate
-  capacitors, and the mean over the record removes only the constant part. This stage's own share is
-  therefore about 0.5 % of the residue, and no change to its timing or output can bring the row to
-  0.8 mV while the bench's next stage samples this way. The CI run of 74eba97 gave 22.4 to 47.7 mV over
-  the five corners. The row stays in ``signoff/pending`` with its figures.
+  removed, against 0.8 mV. The error grows with the residue, about 4.9 % of it. The CI run of 74eba97
+  gave 22.4 to 47.7 mV over the five corners.
+- **Cause, split into its two parts.** A scratch copy of the ``gain`` deck at tt (seven residues from
+  -0.8 to +0.8 V in one code, commit ef3d082) carried a second next-stage sampler beside the real one,
+  driven through ideal buffers from the stage's outputs low-passed at 1 ns, so that it samples the same
+  residue without the kick of its own switch on the stage's output. Read 2 ns after ph2 falls, with the
+  mean over the seven levels removed:
+
+  ============================================  =================
+  Held value against the residue                Largest, mV
+  ============================================  =================
+  Real sampler on the stage's output            38.6
+  Same sampler, kick-free drive                 33.7
+  Difference, the stage's own share             8.2
+  ============================================  =================
+
+  The kick-free sampler holds 1.6, 12.3 and 33.6 mV high at 0.08, 0.4 and 0.8 V: its CMOS switch puts
+  a signal-dependent charge on its own top-plate capacitors, since the NMOS and PMOS channel charges
+  move the same way with the signal. That part is the next-stage model's and is out of this stage's
+  reach. The stage's share comes from the half of the channel charge that lands on the stage's output
+  while the switch is still closing. An earlier note put that share at 0.5 %, from ideal levels driving
+  the sampler; a kick-free copy of the real residue puts it at up to 2 % at 0.4 V.
+- **Three attempts on the stage's timing and output**, each in the scratch deck above at tt, figure as
+  in the row (largest held error after the mean):
+
+  1. DAC and loop switches opened two inverters later after ph2 falls (two more inverters in the
+     drivers' delay chain): 40.5 mV, share 8.8 mV. The share comes from the sampler's own edge, not from the stage moving after it.
+  2. 0.3 pF MIM more on each output, to take the kick on more capacitance: 37.5 mV, share 6.2 mV. It
+     would also slow the loop, CLeff growing from about 0.91 to 1.2 pF; the settling rows were not run
+     with it.
+  3. A dummy switch pair on each output, its gates driven the other way from ph2, so that its channel
+     takes the charge that the sampler's switch gives back: 29.8, 21.2 and 18.1 mV with dummies of 10,
+     20 and 30 um against the sampler's 20 um. The cancellation flattens out, because the charge that
+     sets the held value is the part on the hold side, which a dummy on the other side reaches only
+     through the closing switch; it also tunes this stage to one assumed load.
+
+  None came within a factor of 20 of 0.8 mV, and none went into the design. With the next stage
+  sampling on its top plate through a CMOS switch, 33.7 mV of the figure is that sampler's own, so the
+  row stays in ``signoff/pending`` with its best CI figure, printed as out of reach with these three
+  records.
 - **CM loop lost at ss_cold.** After the phase-order change and the new bias, ``cmloop`` at ss_cold gave no
   unity-gain crossing in the clean-clone CI run of d962c2e: Newton's method from zero failed, and gmin and
   source stepping then ended on a state with both outputs at 0.04 V and cmc above vdd, where the loop
