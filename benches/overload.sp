@@ -1,6 +1,7 @@
 ARNSTAGE overload recovery: one cycle at each end past full scale between normal cycles, encoder in d_cosim
-* KLU gave the same figures as the default Sparse solver at tt, in three quarters of the time.
-.options klu
+* The default Sparse solver, not KLU: with KLU the operating point of this deck failed at ss_cold
+* (gmin and source stepping both failed, and ngspice fell back to a transient operating point),
+* while the Sparse solver finds it at every corner.
 .options reltol=1e-3
 * A 400 ps step read the recovery within 0.005 mV of a 50 ps step at reltol 1e-4 (0.010 against
 * 0.015 mV at tt).

@@ -1,6 +1,7 @@
 ARNSTAGE ramp over 100 cycles, encoder in d_cosim
-* KLU gave the same figures as the default Sparse solver at tt, in three quarters of the time.
-.options klu
+* The default Sparse solver, not KLU: with KLU the operating point of this deck failed at ss_cold
+* (gmin and source stepping both failed, and ngspice fell back to a transient operating point),
+* while the Sparse solver finds it at every corner.
 * reltol 1e-3 halves the time points. With a 200 ps step it read the residue error within 0.011 mV
 * of a 100 ps step at reltol 1e-4, and a 400 ps step read every cycle's residue within 0.067 mV of
 * the 200 ps step, both at tt. An 800 ps step read every cycle's residue within 0.14 mV of the 400 ps
@@ -9,7 +10,9 @@ ARNSTAGE ramp over 100 cycles, encoder in d_cosim
 * The encoder's XSPICE devices make ngspice cut trtol to 1 for the whole circuit. xtrtol=7 keeps its
 * default of 7. Against a 100 ps step at reltol 1e-4 (trtol 1) over the 100 cycles at tt, it read
 * every cycle's residue within 0.48 mV and the largest error as 2.006 against 2.036 mV, with the
-* same codes, in a fifth of the CPU time; trtol 1 at 800 ps read them within 0.18 mV and 2.014 mV.
+* same codes; trtol 1 at 800 ps read them within 0.18 mV and 2.014 mV. With the Sparse solver and
+* xtrtol 7 the run took 488 CPU-s at tt (2.006 mV) and 510 CPU-s at ss_cold (1.939 against 2.03 mV
+* at trtol 1 in the CI run of 74eba97).
 .options xtrtol=7
 .include lib/supplies.inc
 .include lib/clocks.inc

@@ -376,3 +376,19 @@ Next stage
   gain stays below 0 dB. The drivers were right in that state (short open, replica at vcm). A nodeset
   that starts both outputs on vcm leads the stepping to the working point, with 86.9° at ss_cold and 90.5
   to 95.4° at the other corners.
+
+Run time
+--------
+
+- **Operating point lost with KLU at ss_cold.** With ``.options klu`` in ``ramp`` and ``overload``, the
+  nominal runs at ss_cold (``signoff sim``, commit c1e217b, each run of every bench stopped once its
+  initial solution was logged) failed both gmin and source stepping, and ngspice fell back to a
+  transient operating point. ``overload`` then stayed in that solve for over 3 minutes. ``ramp``, run to
+  its end, read 119.8 and 23.6 mV of residue error on its first two cycles, which started from a wrong
+  state, against at most 1.94 mV on the rest. Every other deck, corner and mismatch sample found its
+  operating point by stepping with KLU. The cause was not traced further than the solver: with the
+  default Sparse solver both decks found the point at every corner (``ramp`` in the CI run of 74eba97,
+  ``overload`` in the runs below). Fix: ``ramp`` and ``overload`` keep Sparse and keep ``xtrtol=7``.
+  Sparse with xtrtol 7 read the ramp at 2.006 mV at tt (as with KLU) and 1.939 mV at ss_cold, in 488
+  and 510 CPU-s, and the overload recovery at 0.043, 0.015, 0.093, 0.091 and 0.0091 mV at tt, ss_hot,
+  ss_cold, ff_cold and ff_hot.

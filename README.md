@@ -76,9 +76,9 @@ The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, th
 typical and greatest, the area, the drawn OTA's rails and couplings, the power and noise breakdowns, the
 encoder's timing and the plots. The supply drop of the drawn OTA with wire resistance extracted is in
 `doc/rc_check.rst` (`make rc-check`, outside CI): 0.99 mV at the core against the 3 mV allowed. The
-corner crossings run outside CI are in `doc/crossings.rst`. The long linearity records in
-`doc/linearity.rst` were made on the model before its equations took the kick, the held output and
-the cubic term, and `make linearity` has not been rerun on the present model.
+corner crossings run outside CI are in `doc/crossings.rst`. The long linearity records on the model,
+with each corner's fitted parameters, are in `doc/linearity.rst`, from `make linearity` at commit
+c1e217b (outside CI).
 
 ![Residue and its error against the input at tt, from a `signoff sim` ramp run](doc/ramp_tt.png)
 
@@ -101,11 +101,13 @@ unstable balance from a stable one. The layout fault's figure is from the `fault
 ## Run time
 
 Each bench runs at the coarsest step that agreed with a finer run of it. The checks were run once, outside
-CI, at the corners named. Every transient deck uses ngspice's KLU solver, which gave the same figures as
-its default Sparse solver at tt (`ramp`, `gain`, `settle`, `overload`, `power`, `sine`, `startup`,
-`comp` and `model`, each read to the digits that `doc/results.rst` gives) in about three quarters of the
-time; `noise` keeps Sparse, because KLU breaks `.noise`. The decks that hold the encoder's XSPICE devices
-get `xtrtol=7` where it was checked, because ngspice otherwise cuts trtol from 7 to 1 for the whole
+CI, at the corners named. Every transient deck but `ramp` and `overload` uses ngspice's KLU solver,
+which gave the same figures as its default Sparse solver at tt (`gain`, `settle`, `power`, `sine`,
+`startup`, `comp` and `model`, each read to the digits that `doc/results.rst` gives) in about three
+quarters of the time. `ramp` and `overload` keep Sparse: with KLU their operating point failed at
+ss_cold and ngspice fell back to a transient operating point (`doc/failures.rst`, Run time). `noise`
+keeps Sparse too, because KLU breaks `.noise`. The decks that hold the encoder's XSPICE devices get
+`xtrtol=7` where it was checked, because ngspice otherwise cuts trtol from 7 to 1 for the whole
 circuit.
 
 | Bench | Step | Check |
@@ -113,8 +115,8 @@ circuit.
 | `settle` | 200 ps | within 0.001 mV of 10 ps at 20 ns, at tt, ss_hot and ff_hot |
 | `gain` | 200 ps, reltol 1e-3 | within 0.0016 % of 20 ps, at tt (100 ps read within 0.002 % of 10 ps); reltol 1e-3 read 0.00787 against 0.00899 % at 1e-4, at tt |
 | `power` | 200 ps, reltol 1e-3, xtrtol 7 | 3.055 against 3.056 mW at 50 ps, and 3.0555 against 3.0549 mW at reltol 1e-4, at tt; xtrtol 7 read 3.0811 against 3.0817 mW at trtol 1 |
-| `ramp` | 800 ps, reltol 1e-3, xtrtol 7 | against 100 ps at reltol 1e-4 and trtol 1 over the 100 cycles at tt: every cycle's residue within 0.48 mV, the largest error 2.006 against 2.036 mV, same codes; at ff_hot the largest error read 2.411 against 2.51 mV at trtol 1 (CI run of 74eba97) |
-| `overload` | 400 ps, reltol 1e-3, xtrtol 7 | recovery within 0.005 mV of 50 ps at reltol 1e-4 (0.010 against 0.015 mV), at tt; xtrtol 7 read 0.043 against 0.0094 mV at trtol 1 |
+| `ramp` | 800 ps, reltol 1e-3, xtrtol 7 | against 100 ps at reltol 1e-4 and trtol 1 over the 100 cycles at tt: every cycle's residue within 0.48 mV, the largest error 2.006 against 2.036 mV, same codes; at ff_hot the largest error read 2.411 against 2.51 mV, and with Sparse at ss_cold 1.939 against 2.03 mV, at trtol 1 (CI run of 74eba97) |
+| `overload` | 400 ps, reltol 1e-3, xtrtol 7 | recovery within 0.005 mV of 50 ps at reltol 1e-4 (0.010 against 0.015 mV), at tt; xtrtol 7 read 0.043 against 0.0094 mV at trtol 1 at tt, and 0.015, 0.093, 0.091 and 0.0091 mV at ss_hot, ss_cold, ff_cold and ff_hot (ss_cold 0.078 mV at trtol 1, CI run of 74eba97) |
 | `sine` | 200 ps, reltol 1e-3 | within 0.015 mV of 100 ps at reltol 1e-4, at tt; xtrtol 7 moved the error by 0.1 mV and saved a minute, so trtol stays at 1 |
 | `comp` | 100 ps | every one of the 30 samples' offsets within 0.01 mV of 50 ps, at tt; a 61 mV input span in place of 121 mV gave the same offset |
 | `startup` | 1 ns, reltol 1e-3 | start-up time within one 50 ns cycle and final CM error within 1.6 mV of reltol 1e-4, at tt, −40 and 85 °C |
