@@ -313,7 +313,12 @@ Phase order
   landed. The earlier note above, which moved the release ahead of the DAC, had the order the wrong way
   round. The short is now held by a replica of the slowest plate switch (the mid-level pair of a DAC unit
   with a copy of its NAND and inverter) charging a dummy unit from vss to vcm, and released once a
-  detector on that unit has tripped.
+  detector on that unit has tripped. Settling before the change, in the CI run of 8636206: 0.0777,
+  0.354, 0.0505, 0.116 and 0.437 mV at 20 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot, and 3.9 mV at
+  10 ns at tt (``settling_10ns``, stretch). After it, in the CI run of a313522, which also holds the
+  metal4 rails and the new bias: 0.0718, 0.287, 0.0482, 0.092 and 0.229 mV, and 4.12 mV at 10 ns. The
+  summing nodes sit 34.9 to 115 mV apart in the last nanosecond before ph2 in that run (51.7 mV at
+  tt). Smaller or balanced input-switch charge was not tried.
 - **Thin release gap at the hot corners.** With the detector and two stages behind it, the short's
   gates crossed mid-supply only 0.01 ns after the last plate had come within 1 mV of its final level at
   ss_hot and 0.05 ns after it at ff_hot, against 0.17 and 0.19 ns at tt and ss_cold. The detector's regular NMOS, whose gate reaches only vcm, conducts earlier
