@@ -397,3 +397,9 @@ Run time
   Sparse with xtrtol 7 read the ramp at 2.006 mV at tt (as with KLU) and 1.939 mV at ss_cold, in 488
   and 510 CPU-s, and the overload recovery at 0.043, 0.015, 0.093, 0.091 and 0.0091 mV at tt, ss_hot,
   ss_cold, ff_cold and ff_hot.
+- **Out-of-reach records read as file names.** The recorded attempts of ``next_stage_hold`` and the 5 and
+  10 ns agreement rows were written into ``signoff/arnstage.toml`` as sentences. signoff reads each entry
+  of ``out_of_reach`` as the path of a record, so in the CI run of a313522 the three rows ended as errors
+  ("there is no file ...") rather than as pending misses with their figures. Each attempt is now a record
+  of its own under ``doc/attempts/``, and in the CI run of a57d19d the three rows read as failed and
+  pending, with their figures.

@@ -148,16 +148,17 @@ run folders (from the deck or header written to the last log written). No other 
 | All | 114 | 150.8 | |
 
 The three planted faults of the stage took 24.5 minutes of bench time (805 s of wall time), almost all
-of it the model fault's five `model` runs, and `signoff/ota.toml` under a minute. The rest is pytest,
-the layout and the builds. At 177 CPU-minutes the run would take about 90 minutes on two cores of the
+of it the model fault's five `model` runs, and `signoff/ota.toml` under a minute; pytest, the layout
+and the builds take the rest of the 177 CPU-minutes. The CI run of a57d19d, whose benches and circuits
+are those of a313522, gave the same figures in 32.6 minutes and 174 CPU-minutes. At 177 CPU-minutes the run would take about 90 minutes on two cores of the
 same speed. The same decks have run at different speeds on the machines of earlier runs: `gain` took
 27.1, 39.0 and 50.4 minutes in the CI runs of 8636206, d962c2e and 74eba97 before its deck changed, so
 the margin to 200 CPU-minutes holds only on a machine about as fast as this one.
 
 ## Status
 
-The CI run of a313522 ended in SIGNOFF OPEN for the stage and SIGNOFF PASS for the drawn OTA, in 177
-CPU-minutes. Every binding row is met at the five corners with the OTA leaves and bias extracted, among
+The clean-clone CI run of a57d19d ended in SIGNOFF OPEN for the stage and SIGNOFF PASS for the drawn
+OTA, in 174 CPU-minutes, with the figures of the run of a313522 that the tables give. Every binding row is met at the five corners with the OTA leaves and bias extracted, among
 them the model's agreement at 20 ns on the held-out steps (0.349 mV worst, at ss_cold), and the model
 fault is caught. The output short is held until a replica of the slowest plate switch has landed
 (`short_release_gap`, 0.162 ns least, at ff_hot), and the stage recovers from a cycle past each end of
