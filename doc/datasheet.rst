@@ -77,7 +77,9 @@ the encoder's ``therm``.
    * - ``voutp``, ``voutn``
      - output
      - analog
-     - common mode 0.8 V, ±0.8 V differential, for a 0.5 pF switched load a side
+     - common mode 0.8 V, ±0.8 V differential, for a 0.5 pF switched load a side whose switches settle it
+       within the amplify phase (the testbenches' next stage is cleared to VCM in ph1 and samples through
+       20 µm low-threshold CMOS switches)
    * - ``clk``, ``rst_n`` (encoder)
      - input
      - logic
